@@ -1,9 +1,11 @@
 # rs_idac8 build
 
-CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc
+CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RSDAC_SOURCES := bin/rsdac $(wildcard rsdac/*.tcl)
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all netlist test signoff clean check-calibration sizing
 all: netlist layout
@@ -19,8 +21,20 @@ include layout/layout.mk
 # Run the engine study and the search benchmark
 include study.mk
 
+# Build the numpy check's environment
+# Only the default PYTHON is built here. A PYTHON named on the command line
+# must already hold the packages of tests/check/requirements.txt. The stamp
+# stands for the folder, because bin/python is a link whose target is older
+# than any change to the requirements.
+$(VENV)/installed: tests/check/requirements.txt
+	@echo "make: building $(VENV) from tests/check/requirements.txt"
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r tests/check/requirements.txt
+	touch $@
+
 # Run the tool's tests and the numpy check
-test: check-calibration
+test: check-calibration $(PYTHON_READY)
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests/check
 

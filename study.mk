@@ -47,6 +47,6 @@ $(STUDY_SLICES): build/study/%.txt: $(STUDY_SOURCES)
 		-samples $(STUDY_TENBIT_SLICE) -out $@
 
 # Time the exact search against numpy
-bench-search:
+bench-search: $(PYTHON_READY)
 	tclsh bin/rsdac bench-search -seed $(BENCH_SEED) -sigma 10 -stride $(BENCH_STRIDE) \
 		-work build/bench-search -python $(PYTHON) -out doc/study/bench-search.txt

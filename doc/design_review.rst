@@ -78,8 +78,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The area budget left out the SEL trunk and its 4.2 um of each row.
      - medium
      - The budget holds the trunk and a 0.42/1.6 unit, about 25,000 um2.
-     - The unit cell keeps a free band for the 15 met2 SEL tracks. The area row is not built yet
-       (common-centroid array and top cell).
+     - The unit cell keeps a free band for the 15 met2 SEL tracks, and the block's trunk takes
+       them to the pins outside the guard ring. The area row, run on every landing, measures
+       22,690 um2 against 30,000 um2 with the trunk included (array guide).
    * - DR9
      - Halving the UN sub-arrays down to a length of one gives 489 and 21 elements at 10 bits.
      - medium

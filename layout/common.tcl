@@ -5,6 +5,9 @@ namespace eval ::layout {
     variable root [file dirname $home]
     variable cell_width 0.0
     variable cell_height 0.0
+    variable cell_name {}
+    variable ports {}
+    variable sizes {}
 }
 
 # Load the block parameters
@@ -97,8 +100,12 @@ proc ::layout::rect {layer x1 y1 x2 y2} {
 proc ::layout::new_cell {name width height} {
     variable cell_width
     variable cell_height
+    variable cell_name
+    variable sizes
     set cell_width $width
     set cell_height $height
+    set cell_name $name
+    dict set sizes $name [list $width $height]
     cellname create $name
     load $name
 
@@ -109,8 +116,12 @@ proc ::layout::new_cell {name width height} {
 }
 
 # Label a port on metal
-# The index gives the port order of the schematic.
+# The index gives the port order of the schematic. The label's layer and
+# rectangle are kept, so that a cell above can wire to the port.
 proc ::layout::label_port {name index layer x1 y1 x2 y2 {use signal}} {
+    variable cell_name
+    variable ports
+    dict set ports $cell_name $name [list $layer $x1 $y1 $x2 $y2]
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name c $layer
     port make $index

@@ -2,14 +2,22 @@
 
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-LAYOUT_CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc
+LAYOUT_CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
-LAYOUT_PARAMS := rsdac/rs_idac8_params.tcl rsdac/params.tcl rsdac/rsdac.tcl rsdac/pkgIndex.tcl
+LAYOUT_PARAMS := $(wildcard rsdac/*.tcl)
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout placement-map
 layout: $(LAYOUT_GDS)
+
+# Draw the placement map for the array guide
+# gnuplot comes from the Debian package gnuplot-nox.
+placement-map:
+	@mkdir -p build/place doc/array
+	tclsh bin/rsdac place -map build/place/map.dat
+	gnuplot layout/placement.gp
+	@echo "placement-map: wrote doc/array/placement.png"
 
 # Draw one cell per Magic run
 # Magic reads no start-up file but the kit's and leaves nothing behind, so

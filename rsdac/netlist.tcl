@@ -9,7 +9,7 @@ namespace eval ::rsdac::netlist {
             pfet_01v8     {model sky130_fd_pr__pfet_01v8     wmin 0.42 lmin 0.15}
         }
     }
-    variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc}
+    variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8}
 }
 
 # List the cells
@@ -25,8 +25,37 @@ proc ::rsdac::netlist::ports {cell} {
         rs_unit_dummy {return {VSS}}
         rs_ref        {return {VBN VBC VSS}}
         rs_vbc        {return {VDD VBN VBC VSS}}
+        rs_idac8      {return [concat {VDD VSS IREF IOUT} [select_pins]]}
     }
     ::rsdac::refuse "unknown cell '$cell'; the cells are [cells]"
+}
+
+# Name the SEL pins, SEL[14] first
+# d_cosim and the buses of the benches take the most significant bit first.
+proc ::rsdac::netlist::select_pins {} {
+    set count [llength [::rsdac::weights::nominal $::rsdac::place::grouping $::rsdac::place::bits]]
+    set pins {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend pins SEL\[$bit\]
+    }
+    return $pins
+}
+
+# List the block's instances
+# The array follows the placement, then comes the VBC branch. VBN is the IREF
+# pin.
+proc ::rsdac::netlist::block_instances {params} {
+    set lines {}
+    foreach instance [::rsdac::place::instances $params] {
+        lassign $instance name cell column row component
+        switch -- $cell {
+            rs_unit       {lappend lines "X$name IREF VBC SEL\[$component\] IOUT VSS rs_unit"}
+            rs_ref        {lappend lines "X$name IREF VBC VSS rs_ref"}
+            rs_unit_dummy {lappend lines "X$name VSS rs_unit_dummy"}
+        }
+    }
+    lappend lines "Xvbc VDD IREF VBC VSS rs_vbc"
+    return $lines
 }
 
 # Build one device line
@@ -101,6 +130,9 @@ proc ::rsdac::netlist::devices {cell params} {
                 [dict get $p vbc_pfet_w] [dict get $p vbc_pfet_l]]
             lappend lines [device $kit MD VBC VBC VSS VSS nfet_01v8 \
                 [dict get $p vbc_diode_w] [dict get $p vbc_diode_l]]
+        }
+        rs_idac8 {
+            set lines [block_instances $p]
         }
         default {
             ports $cell

@@ -34,3 +34,10 @@ param vbc_pfet_w 1.0
 param vbc_pfet_l 2.0
 param vbc_diode_w 0.8
 param vbc_diode_l 0.5
+
+# Set the array floor plan
+# The core holds 24 x 12 slots of the unit's footprint, about square at a
+# 5.0 um x 10.1 um cell. The ten references take two slots each.
+param array_columns 24
+param array_rows 12
+param ref_count 10

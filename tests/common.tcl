@@ -9,6 +9,7 @@ package require rsdac
 set rsdac [file join $root bin rsdac]
 set cases [file join $root tests cases]
 set scratch [makeDirectory scratch]
+set block [file join $root rsdac rs_idac8_params.tcl]
 
 # Run the command line, giving exit code and all output
 proc run {args} {
@@ -45,4 +46,21 @@ proc figures {output} {
         }
     }
     return $result
+}
+
+# Write a variant of the block's parameter file
+# Each edit is a parameter name and its new value, or "" to drop the line.
+proc variant {name edits} {
+    set fh [open $::block r]
+    set text [read $fh]
+    close $fh
+    foreach {param value} $edits {
+        set pattern "(?n)^param $param \[^\n\]*\n"
+        if {![regexp $pattern $text]} {
+            error "the block file has no parameter $param"
+        }
+        set line [expr {$value eq "" ? "" : "param $param $value\n"}]
+        regsub $pattern $text $line text
+    }
+    return [scratch_file $name.tcl $text]
 }

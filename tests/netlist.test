@@ -1,24 +1,6 @@
 # Netlist writer tests
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-set block [file join $root rsdac rs_idac8_params.tcl]
-
-# Write a variant of the block's parameter file
-# Each edit is a parameter name and its new value, or "" to drop the line.
-proc variant {name edits} {
-    set fh [open $::block r]
-    set text [read $fh]
-    close $fh
-    foreach {param value} $edits {
-        set pattern "(?n)^param $param \[^\n\]*\n"
-        if {![regexp $pattern $text]} {
-            error "the block file has no parameter $param"
-        }
-        set line [expr {$value eq "" ? "" : "param $param $value\n"}]
-        regsub $pattern $text $line text
-    }
-    return [scratch_file $name.tcl $text]
-}
 
 test kit-1 {a kit that rsdac does not know is refused by name} -body {
     set out [fresh nokit]
@@ -105,7 +87,7 @@ test rules-6 {a refusal in the last cell writes no cell} -body {
     list $code [file exists $out]
 } -result {1 0}
 
-test write-1 {the block writes four cells with no m= and ports in order} -body {
+test write-1 {the block writes five cells with no m= and ports in order} -body {
     set out [fresh block]
     lassign [run netlist -out $out] code
     set found {}
@@ -114,11 +96,11 @@ test write-1 {the block writes four cells with no m= and ports in order} -body {
         set text [read $fh]
         close $fh
         regexp -line {^\.subckt (\S+) (.*)$} $text -> name ports
-        lappend found $name [expr {$ports eq [::rsdac::netlist::ports $cell]}] \
+        lappend found $name [expr {$ports eq [join [::rsdac::netlist::ports $cell]]}] \
             [regexp {\mm=} $text] [regexp -all -line {^X} $text]
     }
     list $code $found
-} -result {0 {rs_unit 1 0 3 rs_unit_dummy 1 0 3 rs_ref 1 0 18 rs_vbc 1 0 6}}
+} -result {0 {rs_unit 1 0 3 rs_unit_dummy 1 0 3 rs_ref 1 0 18 rs_vbc 1 0 6 rs_idac8 1 0 355}}
 
 test write-2 {the unit's sizes follow the parameter file} -body {
     set params [::rsdac::params::read [variant sizes {unit_m1_w 0.84 unit_m1_l 3.2}]]

@@ -7,11 +7,13 @@ level. rsdac is the Tcl tool that writes the block's netlists and layouts from o
 forms the weight sets, measures references, searches and calibrates, and sizes the unit from a
 Pelgrom fit of the kit.
 
-This release holds the four central cells of rs_idac8, each drawn from source in Magic Tcl and
-judged by `signoff`, the grouping engine with its calibration, and the unit's sizing.
+This release holds the rs_idac8 block as one layout, its four central cells, each drawn from
+source in Magic Tcl and judged by `signoff`, the grouping engine with its calibration, and the
+unit's sizing.
 
 | cell | what it is |
 |---|---|
+| rs_idac8 | the whole block: 255 units and ten references in common centroid, a ring of dummies, the guard ring, the VBC branch, the SEL trunk and the pins |
 | rs_unit | one 100 nA unit: mirror M1, cascode M2 on VBC and switch M3 on SEL |
 | rs_unit_dummy | the unit's footprint with every device tied to VSS |
 | rs_ref | one reference composite of 17 unit devices in four series chains, with its own cascode on VBC |
@@ -31,9 +33,10 @@ You run the tests with
     make test
 
 This runs the tcltest files in tests/ with `tclsh tests/all.tcl` and then the numpy check in
-tests/check with `python3 -m pytest -q tests/check`. The numpy check needs the packages pinned in
-tests/check/requirements.txt, and `make test PYTHON=path/to/python` names the Python that has
-them.
+tests/check with pytest. The first run builds a Python environment in build/venv with the
+packages pinned in tests/check/requirements.txt, which needs python3 with its venv module and
+access to PyPI. If you already have a Python with those packages, `make test
+PYTHON=path/to/python` uses it and builds nothing.
 
 ## Studies
 
@@ -43,6 +46,7 @@ them.
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
 | `make check-calibration` | calibrates the committed samples and judges their DNL | doc/engine.md |
+| `make placement-map` | draws the placement map of the core with gnuplot | doc/array.md |
 
 The sizing, the study and the benchmark run on several cores and stay out of `make test`, which
 runs the calibration check.
@@ -63,6 +67,7 @@ failure is on the pending list.
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcltest | rsdac and its tests |
+| gnuplot | the plots of the studies and the placement map, outside `make test` |
 | Python 3.11 with numpy and pytest | the independent check in tests/check |
 | Magic 8.3 | drawing the layouts |
 | ngspice 45 | the benches in benches/ |
@@ -78,6 +83,7 @@ works with an empty HOME.
 | guide | covers |
 |---|---|
 | doc/cells.md | the cells, their bench and the unit-to-reference ratio |
+| doc/array.md | the block's floor plan, placement, area and pins |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fit and the unit's sizes |

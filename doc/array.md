@@ -1,0 +1,162 @@
+# rs_idac8 array and top cell
+
+rs_idac8 is one layout of 155.2 um x 146.2 um. Its core of 24 x 12 unit slots holds the 255 unit
+cells of the 15 components and the ten reference composites in common centroid. A ring of
+tied-off cells surrounds the core, and a p+ guard ring tied to VSS surrounds the dummies and the
+VBC branch. The SEL trunk and the pins lie outside the guard ring. `make` draws the block from
+rsdac/rs_idac8_params.tcl with layout/rs_idac8.tcl, and `rsdac netlist` writes its schematic
+from the same placement.
+
+## Pins
+
+| pin | layer | place |
+|---|---|---|
+| VDD | met3 | bottom edge, x 7.0 to 7.4 um, feeds only the VBC branch |
+| VSS | met1 | the guard ring's bottom strap |
+| IREF | met3 | bottom edge, x 2.4 to 2.8 um, the VBN strap |
+| IOUT | met4 | the bar over the top ring row |
+| SEL[0] to SEL[14] | met3 | bottom edge, one trunk line each from x = 144.7 um at a 0.7 um pitch, SEL[0] first |
+
+IREF is the VBN net. The reference composites sink it, and VBN is taken from their cascodes'
+drains.
+
+## Floor plan
+
+All places are in the block's um, from its lower left corner. The generator prints them when it
+draws the block.
+
+| item | where |
+|---|---|
+| block | 155.20 x 146.20 |
+| array, ring of dummies included | 130.00 x 141.40 at (11.90, 2.40), 26 x 14 cells of 5.0 x 10.1 |
+| core | 24 x 12 slots, columns 1 to 24 and rows 1 to 12 of the array |
+| guard ring | p+ tap 0.41 wide from (1.39, 1.39) to (142.91, 144.81), met1 strap 1.5 wide on its outer side |
+| left strip, inside the ring | VBN strap (met3) at x 2.4, VBC strap (met3) at x 3.4, rs_vbc at (5.0, 2.4) beside the bottom ring row |
+| SEL trunk, outside the ring | 15 met3 lines 0.4 wide, from x = 144.7 at a 0.7 um pitch |
+
+Every row of the array, core and ring alike, carries the VSS, VBN and VBC rails of the unit cell
+on met1 and the IOUT column of each slot on met3. The generator joins the rails outside the array.
+
+| net | wiring |
+|---|---|
+| VSS | each row's rail to the guard ring's strap on both sides |
+| VBN, VBC | each core row's rails to their straps in the left strip, through via1 and via2; the straps meet rs_vbc at the bottom |
+| IOUT | via3 from every core column to one met4 bar over the top ring row |
+| SEL[k] | track k of every core row's band on met2, to trunk line k |
+
+The rails of the top and bottom ring rows are not joined to any strap, since no device of those
+rows uses them. They and the IOUT columns of the left and right ring columns float, and the
+extraction shows them as nets without devices.
+
+Each core row's band holds the 15 SEL tracks, 0.14 um wide at a 0.34 um pitch from the bottom of
+the band, track k for SEL[k]. A unit taps its own track with one via1 on its SEL stub, so the
+units differ only in that via. At the trunk, track k ends at line k with a via2 whose pad hangs
+below the track, where track k - 1 has already ended.
+
+## Placement
+
+`rsdac place` assigns every core slot the same way each time. It fills mirror pairs of slots, a
+slot and the slot turned half a turn about the centre, so that a linear gradient cancels in every
+component.
+
+1. The single cells of the odd weights go nearest the centre, the lightest first, two to a mirror
+   pair. The four components of weight 1 take the four centre slots. The heaviest odd one out,
+   weight 117, shares its pair with a tied-off cell.
+2. Twelve tied-off cells take the mirror pairs farthest from the centre, three at each corner.
+3. The references take five mirror pairs of double slots, each in a new row and column where one
+   is free.
+4. The components are dealt one mirror pair at a time. Each step serves the component furthest
+   behind its share, so that each one is spread over the whole deal. A pair is chosen first for
+   the fewest cells of the component already in its rows and columns, then to keep the
+   component's mean squared distance from the centre near the array's.
+
+You print the centroid table with
+
+    rsdac place
+
+It gives each component by its index, which is its SEL bit, then the references as one group and
+the tied-off cells, with the centroid offset dx and dy and the rows and columns that the group
+spans. Offsets are in cell pitches, 5.0 um in x and 10.1 um in y, and the limit is half a pitch in
+x and in y. The table below is its output, and a placement test fails when the two differ.
+
+```
+group     weight cells       dx       dy rows columns
+0              1     1  -0.5000  -0.5000    1       1
+1              2     2   0.0000   0.0000    2       2
+2              4     4   0.0000   0.0000    4       4
+3              8     8   0.0000   0.0000    8       8
+4             15    15  -0.0333  -0.1000   12      15
+5             30    30   0.0000   0.0000   12      24
+6             59    59   0.0085   0.0254   12      24
+7            117   117   0.0043  -0.0128   12      24
+8              1     1   0.5000   0.5000    1       1
+9              2     2   0.0000   0.0000    2       2
+10             4     4   0.0000   0.0000    4       4
+11             8     8   0.0000   0.0000    8       8
+12             1     1   0.5000  -0.5000    1       1
+13             2     2   0.0000   0.0000    2       2
+14             1     1  -0.5000   0.5000    1       1
+ref           20    20   0.0000   0.0000   10      20
+dummy         13    13  -0.0385   0.1154    7       3
+largest offset = 0.5000 pitch, group 0
+centroids = within half a pitch
+```
+
+The largest offset is 0.5 pitch, at the four components of weight 1, which cannot sit closer to
+the centre of an even array. Every component spans as many rows and columns as its cell count
+allows, up to the 12 rows and 24 columns of the core. The placement tests also check a 4 x 4
+case against offsets worked out in the test.
+
+`make placement-map` draws the map below with gnuplot from the same placement.
+
+![Placement map of the rs_idac8 core](array/placement.png)
+
+## Area
+
+The area row of the specification allows 30,000 um2. `signoff run` measures 22,690 um2, the
+block's boundary.
+
+| part | area (um2) |
+|---|---|
+| core, 288 slots of 50.5 um2 (255 units, 20 reference slots, 13 tied-off) | 14,544 |
+| ring of 76 dummy cells | 3,838 |
+| left strip with the VBN and VBC straps and rs_vbc, 10.1 um x 141.4 um | 1,428 |
+| guard ring with its gaps and straps | 1,113 |
+| SEL trunk, 11.2 um wide, and the block's edges | 1,767 |
+| block | 22,690 |
+
+## Crossings and coupling
+
+The straps of VBN and VBC run in the left strip, where there are no SEL tracks, and their rails
+lie below each row's band, so their wiring crosses no track. The IOUT columns must cross every
+band, since each column serves every row. Each SEL line therefore crosses the 24 IOUT columns in
+12 rows. The extraction of `signoff run` gives these couplings.
+
+| pair | coupling (fF) |
+|---|---|
+| IOUT to SEL[1] ... SEL[6], SEL[8] ... SEL[13] | 8.9 to 11.4 each |
+| IOUT to SEL[7], SEL[14] and SEL[0] | 18.7, 14.4 and 25.1 |
+| VBN to SEL[k] | 4.0 at most (SEL[14]) |
+| VBC to SEL[k] | 4.6 at most (SEL[0]) |
+| neighbouring SEL tracks | up to 182 |
+
+SEL[0] couples most to IOUT because track 0 lies nearest each unit's IOUT met2. A SEL edge of
+1.2 V through 25 fF moves 30 fC into IOUT, a glitch that the output's load takes. A SEL edge
+also kicks VBN and VBC through a few fF, against their gate loads of several hundred fF. Neither
+matters at dc, and the lin bench, not built yet, must let both settle before it samples a code.
+The neighbouring tracks load the SEL drivers and do not reach the analog nets.
+
+## Sign-off
+
+`signoff run signoff/rs_idac8.toml` lists rs_idac8 beside its four cells. On the layout as
+committed with this guide, drc, lvs and pex pass on all five. LVS matches 1,218 devices and the
+19 ports, after the dummies' shorted devices are dropped, and the out_to_cascode_gate fault still
+fails LVS.
+
+| step, eight-core machine | wall time |
+|---|---|
+| drawing rs_idac8 in Magic, with Magic's own full DRC | 2.6 s |
+| drc of the five cells inside `signoff run` | 7 s |
+| lvs of the five cells | 6 s |
+| pex of the five cells | 6 s |
+| the whole `signoff run` | 39 s |
