@@ -160,3 +160,7 @@ fails LVS.
 | lvs of the five cells | 6 s |
 | pex of the five cells | 6 s |
 | the whole `signoff run` | 39 s |
+| the whole .ci/run on a clean clone with an empty HOME, building build/venv | 133 s |
+
+The first five rows come from runs on the commit that added this guide, and the last from
+.ci/run on a clean clone of it.
