@@ -8,7 +8,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_PARAMS := $(wildcard rsdac/*.tcl)
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout placement-map
+.PHONY: layout placement-map check-ring
 layout: $(LAYOUT_GDS)
 
 # Draw the placement map for the array guide
@@ -26,3 +26,10 @@ placement-map:
 build/gds/%.gds: layout/%.tcl $(LAYOUT_SCRIPTS) $(LAYOUT_PARAMS)
 	@mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/build.tcl $* </dev/null
+
+# Check that the guard ring is whole and tied to VSS
+# The check reads the layout that make drew last and builds nothing, so a
+# missing layout fails it.
+check-ring:
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_ring.tcl \
+	    build/gds/rs_idac8.gds rs_idac8 </dev/null

@@ -58,8 +58,12 @@ proc ::layout::strap_tap {x y} {
 proc ::layout::guard_ring {x1 y1 x2 y2} {
     set width [expr {$rule::cut + 2 * $rule::tap_overlap}]
     set strap $block::ring_strap
+
+    # Draw the bottom and top sides
     tap psd $x1 $y1 $x2 [expr {$y1 + $width}]
     tap psd $x1 [expr {$y2 - $width}] $x2 $y2
+
+    # Draw the left and right sides
     tap psd $x1 $y1 [expr {$x1 + $width}] $y2
     tap psd [expr {$x2 - $width}] $y1 $x2 $y2
 

@@ -47,6 +47,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
 | `make check-calibration` | calibrates the committed samples and judges their DNL | doc/engine.md |
 | `make placement-map` | draws the placement map of the core with gnuplot | doc/array.md |
+| `make check-ring` | checks that the guard ring of the drawn block is closed and tied to VSS | doc/array.md |
 
 The sizing, the study and the benchmark run on several cores and stay out of `make test`, which
 runs the calibration check.

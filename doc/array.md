@@ -146,6 +146,44 @@ also kicks VBN and VBC through a few fF, against their gate loads of several hun
 matters at dc, and the lin bench, not built yet, must let both settle before it samples a code.
 The neighbouring tracks load the SEL drivers and do not reach the analog nets.
 
+## Guard-ring check
+
+You check the guard ring of the layout that `make` drew last with
+
+    make check-ring
+
+It prints "guard ring closed" with the ring's narrowest width and its smallest clearance to a
+device or tap inside, and exits 0. On the block as committed it prints a width of 0.410 um and a
+clearance of 0.725 um, to the taps of rs_vbc and of the bottom ring row of dummies. Every other
+outcome exits 1 with a message of its own.
+
+| message | meaning |
+|---|---|
+| cannot read the layout | the GDS file is missing or unreadable, or holds no rs_idac8 |
+| no guard ring | no piece of p+ tap surrounds the centre of the devices |
+| guard ring open at (x, y) um | a way leads from the devices' centre to the outside, and (x, y) is where it crosses the ring |
+| device outside the guard ring at (x, y) um | a corner of a diffusion, gate or well lies outside the ring |
+| guard ring not tied to VSS | the ring's p+ tap is on a net other than the block's VSS |
+
+The check runs in Magic, in batch like the generators. Magic reads the GDS, flattens rs_idac8
+and saves the flat cell as a .mag file, whose tiles are exact rectangles on the 0.005 um grid.
+rsdac's ring code then joins the p+ tap tiles (psubdiff and its contacts) into pieces and takes
+the largest piece around the devices' centre as the ring. A flood from outside over a grid of the
+ring's own edges, which passes between two cells that meet only at a corner, decides whether the
+ring closes. The flattening is used because the ring lies in the top cell while every cell
+carries taps of its own, and a flat tile list reads both alike. The net of the ring is taken from
+Magic's own connectivity in the hierarchical layout, where the top cell's VSS label names the
+ground, rather than from an extraction, which would take longer and name the same net.
+
+The check does not look at the ring's contacts or their spacing, at the width of its met1 strap,
+at the distance from any diffusion to a tap (latch-up), or at the n-well of rs_vbc beyond
+requiring it inside the ring. It takes only the block's own p+ tap as the ring, so an n+ ring
+would count as a device. DRC in `signoff run` covers the spacing and enclosure rules.
+
+The guard_ring_gap fault leaves the ring's right side out in a copy, and `signoff run` catches it
+with "guard ring open at (142.910, 73.100) um". The tests in tests/ring.test run the same two
+cases, the committed block and the patched one, on copies that they draw themselves.
+
 ## Sign-off
 
 `signoff run signoff/rs_idac8.toml` lists rs_idac8 beside its four cells. On the layout as
