@@ -5,10 +5,11 @@ namespace import ::tcltest::*
 
 # Note every file that fails
 # runAllTests clears its counts and its list of failing files before it
-# returns, so a trace keeps the verdict.
-set failed {}
+# returns, so a trace keeps the verdict. The test files run in this
+# interpreter's global scope, so the list has a name that no test uses.
+set ::all_failing_files {}
 trace add variable ::tcltest::failFiles write {apply {{name index operation} {
-    lappend ::failed {*}$::tcltest::failFiles
+    lappend ::all_failing_files {*}$::tcltest::failFiles
 }}}
 
 # Run every test file here
@@ -19,7 +20,7 @@ configure -testdir $here -tmpdir $temporary -singleproc 1 -verbose {start pass e
 runAllTests
 
 # Fail the run on any failed test
-if {[llength $failed] > 0} {
-    puts "tests failed in [lsort -unique $failed]"
+if {[llength $::all_failing_files] > 0} {
+    puts "tests failed in [lsort -unique $::all_failing_files]"
     exit 1
 }

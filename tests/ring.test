@@ -190,41 +190,41 @@ proc draw_block {copy} {
 }
 
 test magic-1 {a small ring tied to VSS passes} -body {
-    lassign [check_ring [small_layout tied] ring_case] failed lines
-    list $failed [string match "guard ring closed: narrowest width 0.410 um*" $lines]
+    lassign [check_ring [small_layout tied] ring_case] status lines
+    list $status [string match "guard ring closed: narrowest width 0.410 um*" $lines]
 } -result {0 1}
 
 test magic-2 {a small ring cut off from VSS fails} -body {
-    lassign [check_ring [small_layout floating] ring_case] failed lines
-    list $failed [string match "*guard ring not tied to VSS*" $lines]
+    lassign [check_ring [small_layout floating] ring_case] status lines
+    list $status [string match "*guard ring not tied to VSS*" $lines]
 } -result {1 1}
 
 test magic-3 {a small layout with no ring fails} -body {
-    lassign [check_ring [small_layout none] ring_case] failed lines
-    list $failed [string match "*no guard ring*" $lines]
+    lassign [check_ring [small_layout none] ring_case] status lines
+    list $status [string match "*no guard ring*" $lines]
 } -result {1 1}
 
 test magic-4 {a missing layout fails} -body {
-    lassign [check_ring [fresh absent.gds] rs_idac8] failed lines
-    list $failed [string match "*cannot read the layout*missing or unreadable*" $lines]
+    lassign [check_ring [fresh absent.gds] rs_idac8] status lines
+    list $status [string match "*cannot read the layout*missing or unreadable*" $lines]
 } -result {1 1}
 
 test magic-5 {a file that is no GDS fails} -body {
-    lassign [check_ring [scratch_file garbage.gds "not a layout\n"] rs_idac8] failed lines
-    list $failed [string match "*cannot read the layout*" $lines]
+    lassign [check_ring [scratch_file garbage.gds "not a layout\n"] rs_idac8] status lines
+    list $status [string match "*cannot read the layout*" $lines]
 } -result {1 1}
 
 test magic-6 {the block as committed passes} -body {
     set copy [block_copy committed]
-    lassign [check_ring [draw_block $copy] rs_idac8 $copy] failed lines
-    list $failed [regexp {^guard ring closed: narrowest width 0\.410 um, smallest clearance 0\.725 um} $lines]
+    lassign [check_ring [draw_block $copy] rs_idac8 $copy] status lines
+    list $status [regexp {^guard ring closed: narrowest width 0\.410 um, smallest clearance 0\.725 um} $lines]
 } -result {0 1}
 
 test magic-7 {the block with the guard_ring_gap patch fails on its right side} -body {
     set copy [block_copy patched]
     exec patch -s -d $copy -p1 -i [file join $root tests faults guard_ring_gap.patch]
-    lassign [check_ring [draw_block $copy] rs_idac8 $copy] failed lines
-    list $failed $lines
+    lassign [check_ring [draw_block $copy] rs_idac8 $copy] status lines
+    list $status $lines
 } -result {1 {check_ring: guard ring open at (142.910, 73.100) um}}
 
 cleanupTests
