@@ -22,8 +22,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
        VBC, with VBN taken from the cascode's drain.
      - The cell bench rows unit_ratio (2.88 % at worst against 3 %) and unit_variation at every
        corner and temperature, on the extracted cells (systematic part). One of the four chains
-       holds a fifth device, which trims the ratio without a temperature drift. The fs_current row over 40 samples is not built yet
-       (dc bench).
+       holds a fifth device, which trims the ratio without a temperature drift. The fs_current
+       row of the dc bench holds over 40 samples at every corner, from 24.56 uA at ss and -40 C,
+       1.61 uA above its floor (dc guide).
    * - DR2
      - The first unit sizes put sigma_m in the valley of calibrated DNL, where one of 40 samples
        fails with a probability near 0.97.
@@ -39,8 +40,10 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - high
      - One dc deck for three rows, a lin sweep that covers every code only under 25 s a run, a
        budget in core-minutes, benches timed on the extracted netlist.
-     - The cell bench timing in the cells guide and the wall time that .ci/run prints. The dc
-       and lin bench timings are not built yet.
+     - The cell bench timing in the cells guide, the dc bench timing in the dc guide (240 runs
+       in 517 s on eight cores, 67 core-minutes against a budget of 32) and the wall time that
+       .ci/run prints. The three dc fault entries run only at a release, because signoff takes
+       each one's runs in series (signoff/pending). The lin bench timing is not built yet.
    * - DR4
      - M2 cut to the shortest L leaves compliance under its 2 % limit, so the cascode_l_min fault
        is not caught by compliance alone.
@@ -50,7 +53,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The reference cascode's own L is in the parameter file and tested by the netlist tests.
        The cell bench with M2 at 0.15 um confirms the case: compliance of one unit stays at
        0.54 % to 1.74 %, and the unit falls to 89.5 nA at ss and -40 C (sizing guide). The two
-       fault entries are not built yet (dc bench).
+       fault entries both catch the fault on the block, through mismatch: compliance reaches
+       3.46 % and full scale falls to 21.95 uA at ss and -40 C (dc guide). They run at a
+       release only.
    * - DR5
      - A failed calibration inside ngspice is silent, so the sweep measures a stale table.
      - medium

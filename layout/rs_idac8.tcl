@@ -146,10 +146,29 @@ proc ::layout::rs_idac8 {} {
         rect metal1 $array_x2 [expr {$y + $vss_y1}] [expr {$ring_x2 - $ring_width / 2}] [expr {$y + $vss_y2}]
     }
 
-    # Join the core rows' VBN and VBC rails to their straps
-    # The ring rows' rails stay unjoined; no device of theirs uses them.
+    # Tie the ring rows' VBN and VBC rails to the ring
+    # No device uses them, and a floating rail would leave the dc solution
+    # of the extracted block without a path to ground.
     lassign [dict get $plan vbn] vbn_y1 vbn_y2
     lassign [dict get $plan vbc] vbc_y1 vbc_y2
+    foreach row [list 0 [expr {$rows - 1}]] {
+        set y [expr {$array_y + $row * $pitch_y}]
+        foreach span [list [list $vbn_y1 $vbn_y2] [list $vbc_y1 $vbc_y2]] {
+            lassign $span span_y1 span_y2
+            rect metal1 $array_x2 [expr {$y + $span_y1}] [expr {$ring_x2 - $ring_width / 2}] [expr {$y + $span_y2}]
+        }
+    }
+
+    # Tie the ring columns' IOUT columns to the bottom row's VSS rail
+    lassign [dict get $plan column] column_x1 column_x2
+    foreach column [list 0 [expr {$columns - 1}]] {
+        set x [expr {$array_x + $column * $pitch_x + ($column_x1 + $column_x2 - $rule::via2) / 2}]
+        set y [expr {$array_y + ($vss_y1 + $vss_y2 - $rule::via2) / 2}]
+        via2 $x $y
+        via1 [expr {$x + $rule::via2_overlap - $rule::via1_overlap + 0.01}] [expr {$y + 0.01}]
+    }
+
+    # Join the core rows' VBN and VBC rails to their straps
     set core_rows [expr {$rows - 2}]
     for {set row 1} {$row <= $core_rows} {incr row} {
         set y [expr {$array_y + $row * $pitch_y}]

@@ -24,7 +24,7 @@ proc ::layout::rs_ref {} {
     set tap_local_y [lindex $tap 1]
 
     # Draw the chains
-    set chain_width [param unit_m1_w]
+    set chain_width [param ref_m1_w]
     set gate [list nfetlvt $chain_width [param ref_m1_l]]
     set lengths [list $ref::chain_length $ref::chain_length $ref::chain_length \
         [expr {int([param ref_last_chain])}]]
@@ -66,14 +66,13 @@ proc ::layout::rs_ref {} {
     poly_contact $spine_x [expr {$vbn_centre - $rule::cut / 2}] 1
 
     # Place the cascode under VBC in the second slot
+    # Wider chains push it right, as far as the cell allows.
     set cascode_width [param ref_cascode_w]
     set cascode_length [param ref_cascode_l]
     lassign [dict get $plan vbc] vbc_y1 vbc_y2
-    set x [expr {[dict get $plan width] + $plan::side_margin + $cascode_width / 2}]
+    set x [snap [expr {max([dict get $plan width] + $plan::side_margin, \
+        $spine_x2 + $rule::poly_space + $rule::poly_overhang) + $cascode_width / 2}]]
     set y [expr {($vbc_y1 + $vbc_y2 - $cascode_length) / 2 - $rule::diffusion_end - $rule::cut - $rule::contact_to_gate}]
-    if {$spine_x2 + $rule::poly_space > $x - $cascode_width / 2 - $rule::poly_overhang} {
-        error "rs_ref chains run into the cascode"
-    }
     set cascode [stack $x $y [list [list nfetlvt $cascode_width $cascode_length]]]
     set pad [gate_contact [lindex [dict get $cascode rectangles] 0] right $rule::poly_contact_gap 1]
     if {[lindex $pad 2] > $width - $plan::side_margin} {

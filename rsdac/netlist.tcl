@@ -110,7 +110,7 @@ proc ::rsdac::netlist::devices {cell params} {
                 for {set level 1} {$level <= $length} {incr level} {
                     set lower [expr {$level == $length ? "VSS" : "${chain}$level"}]
                     lappend lines [device $kit M${chain}$level $upper VBN $lower VSS \
-                        nfet_01v8_lvt [dict get $p unit_m1_w] [dict get $p ref_m1_l]]
+                        nfet_01v8_lvt [dict get $p ref_m1_w] [dict get $p ref_m1_l]]
                     set upper $lower
                 }
             }

@@ -3,7 +3,7 @@
 namespace eval ::rsdac::params {
     variable required {
         unit_m1_w unit_m1_l unit_m2_w unit_m2_l unit_m3_w unit_m3_l
-        ref_last_chain ref_m1_l ref_cascode_w ref_cascode_l
+        ref_last_chain ref_m1_w ref_m1_l ref_cascode_w ref_cascode_l
         vbc_copy_count vbc_pfet_w vbc_pfet_l vbc_diode_w vbc_diode_l
         array_columns array_rows ref_count
     }

@@ -22,6 +22,7 @@ param unit_m3_l 0.15
 # temperature. The devices keep the unit's W and take an L 1 % longer, which
 # centres the unit-to-reference ratio between -40 C and 85 C.
 param ref_last_chain 5
+param ref_m1_w 0.42
 param ref_m1_l 1.19
 param ref_cascode_w 1.5
 param ref_cascode_l 0.5

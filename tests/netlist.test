@@ -115,6 +115,14 @@ test write-3 {the reference cascode keeps its own length} -body {
         [regexp {l=0.8} $text]
 } -result {1 0}
 
+test write-4 {the reference devices take their own width} -body {
+    set params [::rsdac::params::read [variant wide_ref {ref_m1_w 0.84}]]
+    set reference [::rsdac::netlist::subcircuit rs_ref $params]
+    set unit [::rsdac::netlist::subcircuit rs_unit $params]
+    list [regexp -all -line {^XM[a-d][0-9] .* w=0.84 l=1.19$} $reference] \
+        [regexp -line {^XM1 n1 VBN VSS VSS \S+ w=0.42 } $unit]
+} -result {17 1}
+
 test command-1 {an unknown option is refused} -body {
     lassign [run netlist -colour red] code output
     list $code [string match "*unknown option '-colour'*" $output]

@@ -85,6 +85,7 @@ works with an empty HOME.
 |---|---|
 | doc/cells.md | the cells, their bench and the unit-to-reference ratio |
 | doc/array.md | the block's floor plan, placement, area and pins |
+| doc/dc.md | the dc bench: full scale, supply current, compliance, crossings and the dc faults |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fit and the unit's sizes |

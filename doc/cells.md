@@ -50,32 +50,36 @@ using them, so those nets float when the cell is extracted alone.
 
 ## Benches
 
-Both benches run on the extracted cells at tt, ss and ff, at -40 C and 85 C, without mismatch.
-They instantiate ten rs_ref, one rs_vbc and one rs_unit, as the array will.
+Both benches run after extraction at tt, ss and ff, at -40 C and 85 C, without mismatch. The
+cell bench instantiates ten rs_ref, one rs_vbc and one rs_unit, as the array does. The start-up
+bench runs on the whole block, so that the ramp charges the gate load of the array on VBN and
+VBC.
 
 | bench | what it does | figures |
 |---|---|---|
 | benches/cells.sp | IREF of 1 uA into the references, one unit switched on, a dc sweep of IOUT over 0.3 V, 0.6 V and 0.9 V | ratio_err_pct, unit_var_pct, unit_na_0v3, unit_na_0v6, unit_na_0v9 |
-| benches/startup.sp | the supply ramps from 0 V to VDD in 10 us with every node at 0 V, and IREF comes from a source whose current falls to zero as VBN nears VDD | start_us, unit_end_na, end_err_pct |
+| benches/startup.sp | rs_idac8 with every SEL high; the supply ramps from 0 V to VDD in 10 us with every node at 0 V, and IREF comes from a source whose current falls to zero as the pin nears VDD; the unit current is full scale / 255 | start_us, unit_end_na, end_err_pct |
 
-The results below come from `signoff run signoff/rs_idac8.toml` on the cells as committed with
-this guide.
+The results below come from `signoff sim signoff/rs_idac8.toml cells` and `... startup` on the
+cells and the block as committed with the array guide.
 
 | corner | unit current at 0.3 / 0.6 / 0.9 V (nA) | ratio error | variation 0.3 V to 0.9 V | start-up time | error after start-up |
 |---|---|---|---|---|---|
-| tt, -40 C | 97.44 / 97.61 / 97.62 | 2.56 % | 0.18 % | 8.6 us | 2.39 % |
-| tt, 85 C | 102.23 / 102.43 / 102.46 | 2.46 % | 0.22 % | 6.5 us | 2.43 % |
-| ss, -40 C | 97.12 / 97.22 / 97.23 | 2.88 % | 0.11 % | 9.2 us | 2.78 % |
-| ss, 85 C | 102.33 / 102.47 / 102.49 | 2.49 % | 0.15 % | 7.0 us | 2.47 % |
-| ff, -40 C | 97.73 / 97.94 / 97.98 | 2.27 % | 0.26 % | 8.1 us | 2.06 % |
-| ff, 85 C | 102.04 / 102.25 / 102.33 | 2.33 % | 0.29 % | 6.1 us | 2.25 % |
+| tt, -40 C | 97.44 / 97.61 / 97.62 | 2.56 % | 0.18 % | 10.5 us | 2.39 % |
+| tt, 85 C | 102.23 / 102.43 / 102.46 | 2.46 % | 0.22 % | 8.6 us | 2.43 % |
+| ss, -40 C | 97.12 / 97.22 / 97.23 | 2.88 % | 0.11 % | 13.0 us | 2.78 % |
+| ss, 85 C | 102.33 / 102.47 / 102.49 | 2.49 % | 0.15 % | 9.3 us | 2.47 % |
+| ff, -40 C | 97.73 / 97.94 / 97.98 | 2.27 % | 0.26 % | 9.7 us | 2.06 % |
+| ff, 85 C | 102.04 / 102.25 / 102.33 | 2.33 % | 0.29 % | 8.0 us | 2.25 % |
 
 | row | limit | result |
 |---|---|---|
 | unit_ratio | at most 3 % | met, 2.88 % at ss and -40 C |
 | unit_variation | printed only | 0.11 % to 0.29 % |
-| startup_time | at most 50 us | met, 9.2 us at worst |
-| startup_end | at most 10 % | met, 2.78 % at worst |
+| startup_time | at most 50 us | met, 13.0 us at worst, on the whole block |
+| startup_end | at most 10 % | met, 2.78 % at worst, on the whole block |
+
+On a single unit the start-up took 6.1 us to 9.2 us. The array's gate load adds up to 3.8 us.
 
 ## The unit-to-reference ratio
 
@@ -129,4 +133,6 @@ costs about 17 ms extracted. An earlier timing of the same kind, with M1 at 0.42
 first reference, gave 59 ms a point, and the cause of that difference was not looked into, so
 treat the point time as uncertain by a factor of three. signoff loads
 the combined continuous models, which load far faster than the 4 s to 10 s that the design
-review assumed for tt_mm. The whole .ci/run took 99 s on a clean clone.
+review assumed for tt_mm. The whole .ci/run took 99 s on a clean clone. The extracted block is
+another matter. Its set-up takes about 2 s and one run of the dc bench 13 s to 19 s, as the dc
+guide explains.
