@@ -131,4 +131,5 @@ configuration sets, halves the run.
 
 Inside `signoff run` on eight cores, the 240 dc runs took 517 s of wall time, 67 core-minutes
 against the 32 in the architecture's budget, and the whole sign-off took 9 min 15 s. The
-architecture's figure assumed 8 s a run.
+architecture's figure assumed 8 s a run. The whole .ci/run on a clean clone of the commit that
+added this guide took 504 s, of which the spec rows took 399 s.
