@@ -7,8 +7,17 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing
-all: netlist layout
+.PHONY: all netlist test signoff clean check-calibration sizing rtl
+all: netlist layout rtl
+
+# Build the code table for d_cosim
+# vlnggen runs Verilator and writes the library into the folder it runs in.
+rtl: build/rtl/rs_code_table.so
+build/rtl/rs_code_table.so: rtl/rs_code_table.v
+	@mkdir -p build/rtl
+	cp rtl/rs_code_table.v build/rtl/
+	cd build/rtl && ngspice vlnggen rs_code_table.v >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { echo "make: vlnggen wrote no $@"; exit 1; }
 
 # Write the cell schematics
 netlist: $(NETLISTS)
@@ -39,17 +48,21 @@ test: check-calibration $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests/check
 
 # Calibrate the committed samples and judge their DNL
-# The samples were written by rsdac sample at sigma 15 %, seeds 1 to 3.
+# The samples were written by rsdac sample at sigma 15 %, seeds 1 to 3. Each
+# is calibrated with the paper's nearest criterion and with dnl, the block's.
 CALIBRATION_CASES := $(wildcard tests/cases/calibration_*.txt)
 check-calibration:
 	@mkdir -p build/calibration
 	@for case in $(CALIBRATION_CASES); do \
-	    name=build/calibration/$$(basename $$case .txt); \
-	    echo "check-calibration: $$case"; \
-	    tclsh bin/rsdac calibrate -components $$case -out $$name >/dev/null || exit 1; \
-	    tclsh bin/rsdac metrics -components $$case -assignment $$name.txt \
-	        -delta 0.95 -limit 0.5 -out $$name.metrics || exit 1; \
-	    grep dnl_max $$name.metrics; \
+	    for criterion in nearest dnl; do \
+	        name=build/calibration/$$(basename $$case .txt)_$$criterion; \
+	        echo "check-calibration: $$case, criterion $$criterion"; \
+	        tclsh bin/rsdac calibrate -components $$case -out $$name \
+	            -criterion $$criterion >/dev/null || exit 1; \
+	        tclsh bin/rsdac metrics -components $$case -assignment $$name.txt \
+	            -delta 0.95 -limit 0.5 -out $$name.metrics || exit 1; \
+	        grep dnl_max $$name.metrics; \
+	    done; \
 	done
 
 # Fit the kit's mismatch and size the unit

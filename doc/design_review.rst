@@ -31,10 +31,10 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - high
      - Target sigma_m near 15 % at 27 C, sized on the worst of 1,000 samples at each
        temperature's sigma_m.
-     - The engine study (make study, 1,000 samples a point) recommends 18 % and accepts 16 % to
-       20 %. The sizing guide sizes M1 at 0.42/1.18 for 16 % at 27 C from the Pelgrom fit,
-       checked by a fresh Monte Carlo and the size tests, and gives the reason for the low end.
-       The dnl_cal row is not built yet (lin bench).
+     - The engine study (make study, 1,000 samples a point, and make study-tail, 10,000 samples
+       at 13 % to 20 %) recommends 16 % to 20 % with the least-DNL calibration, under which no
+       sample of 10,000 fails from 14 % to 20 %. The sizing guide sizes M1 at 0.42/1.18 for 16 %
+       at 27 C from the Pelgrom fit, checked by a fresh Monte Carlo and the size tests.
    * - DR3
      - Model loading and long lin runs put CI far over 60 minutes.
      - high
@@ -43,7 +43,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The cell bench timing in the cells guide, the dc bench timing in the dc guide (240 runs
        in 517 s on eight cores, 67 core-minutes against a budget of 32) and the wall time that
        .ci/run prints. The three dc fault entries run only at a release, because signoff takes
-       each one's runs in series (signoff/pending). The lin bench timing is not built yet.
+       each one's runs in series (signoff/pending). The lin bench takes 27 s to 33 s a run on
+       one core, over its budget of 20 s, and the whole sign-off 26 minutes on eight (lin
+       guide, signoff/pending).
    * - DR4
      - M2 cut to the shortest L leaves compliance under its 2 % limit, so the cascode_l_min fault
        is not caught by compliance alone.
@@ -62,8 +64,10 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The calibration writes a stamp of the currents, and the post script refuses a missing,
        stale or mismatched table.
      - rsdac calibrate writes the stamp beside every table (search tests calibrate-stamp and
-       calibrate-refuse). The post script that refuses a stale table is not built yet (lin
-       bench).
+       calibrate-refuse). The lin bench's calibration step deletes the old table first, the
+       code table module stops the run when it finds no whole table (rtl-missing, rtl-short),
+       and the post script refuses a missing, stale, garbled or mismatched table, stamp,
+       sequence or waveform (lin tests lin-refuse-1 to lin-refuse-9).
    * - DR6
      - No legal MIM unit of the filter bank avoids the DNL valley, and the first trim-step
        definition was 100 % at code 1.
@@ -77,8 +81,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - Each code takes the assembly that is best for the nominal weights.
      - The engine test weights-dr7 shows that the 8-bit UN base array sums to 236 and holds no
        16, 32, 64 or 128, and rsdac metrics takes every code's assembly from an assignment file
-       rather than from the code's bits (engine tests metrics-1 to metrics-10). The uncalibrated
-       row itself is not built yet (search and lin bench).
+       rather than from the code's bits (engine tests metrics-1 to metrics-10). The lin bench's
+       dnl_uncal figure gives each code the assembly that the exact search finds for the
+       nominal weights and judges it on the measured components (lin guide).
    * - DR8
      - The area budget left out the SEL trunk and its 4.2 um of each row.
      - medium

@@ -5,6 +5,29 @@ package require md5
 namespace eval ::rsdac::calibrate {
     variable rom_words 1024
     variable rom_width 15
+    variable criteria {nearest dnl}
+
+    # Judge the least-DNL criterion over the central 95 % of codes
+    variable delta 0.95
+}
+
+# Choose the assembly of every code
+# nearest takes each code's nearest reference, as the paper does. dnl takes,
+# among each code's candidates, the sequence whose largest |DNL| over the
+# central codes is least; it makes the N0-bit table only.
+proc ::rsdac::calibrate::assemblies {weights bits resolution criterion count} {
+    variable criteria
+    variable delta
+    if {$criterion ni $criteria} {
+        ::rsdac::refuse "criterion '$criterion' is not known; the criteria are [join $criteria {, }]"
+    }
+    if {$criterion eq "nearest"} {
+        return [::rsdac::search::assign $weights $bits $resolution exact]
+    }
+    if {$resolution != $bits} {
+        ::rsdac::refuse "the dnl criterion makes the $bits-bit table only, not resolution $resolution"
+    }
+    return [::rsdac::search::dnl_assign $weights $bits $count $delta]
 }
 
 # Write the code table as a ROM image
@@ -34,10 +57,14 @@ proc ::rsdac::calibrate::rom {components resolution numbers} {
 # Write the stamp of a table
 # It records the currents the table was made from and the table's digest, so
 # that a bench can refuse a table that is missing, stale or not its own.
-proc ::rsdac::calibrate::stamp {path components resolution rom} {
+proc ::rsdac::calibrate::stamp {path components resolution rom {criterion nearest} {count 1}} {
     set lines [list "# Written by rsdac calibrate" "components $path" \
         "bits [dict get $components bits]" "grouping [dict get $components grouping]" \
-        "resolution $resolution" "table_md5 [string tolower [md5::md5 -hex $rom]]"]
+        "resolution $resolution" "criterion $criterion"]
+    if {$criterion ne "nearest"} {
+        lappend lines "candidates $count"
+    }
+    lappend lines "table_md5 [string tolower [md5::md5 -hex $rom]]"
     set index 0
     foreach value [dict get $components values] {
         lappend lines "current $index $value"

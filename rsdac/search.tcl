@@ -233,6 +233,187 @@ proc ::rsdac::search::approx {weights targets} {
     return $result
 }
 
+# List a few near assemblies of each target
+# The targets must rise. Gives, for each target, up to count assembly
+# numbers: the nearest half of them at or below the target and the nearest
+# half above, so that a code may step either way. They are ranked by the tie
+# rules of better, so the first is the nearest search's own choice. Sums as
+# near as the last one kept on a side are all weighed.
+proc ::rsdac::search::candidates {sums order targets count} {
+    variable tie
+    set last [expr {[llength $order] - 1}]
+    set side [expr {($count + 1) / 2}]
+    set result {}
+    set position -1
+    foreach target $targets {
+        while {$position < $last && [lindex $sums [lindex $order $position+1]] <= $target} {
+            incr position
+        }
+
+        # Take the nearest on each side, and any as near as the last taken
+        set taken {}
+        foreach direction {-1 1} start [list $position [expr {$position + 1}]] {
+            set kept 0
+            set reach {}
+            for {set index $start} {$index >= 0 && $index <= $last} {incr index $direction} {
+                set number [lindex $order $index]
+                set distance [expr {abs($target - [lindex $sums $number])}]
+                if {$reach ne "" && $distance > $reach} {
+                    break
+                }
+                lappend taken [list $distance [popcount $number] $number]
+                incr kept
+                if {$kept == $side} {
+                    set reach [expr {$distance + $tie}]
+                }
+            }
+        }
+
+        # Rank them by the tie rules and keep the best of each side
+        set ranked {}
+        foreach entry $taken {
+            set place 0
+            foreach other $ranked {
+                if {[better {*}$entry {*}$other]} {
+                    break
+                }
+                incr place
+            }
+            set ranked [linsert $ranked $place $entry]
+        }
+        set below 0
+        set above 0
+        set chosen {}
+        foreach entry $ranked {
+            set number [lindex $entry 2]
+            if {[lindex $sums $number] <= $target} {
+                if {$below == $side} {
+                    continue
+                }
+                incr below
+            } else {
+                if {$above == $side} {
+                    continue
+                }
+                incr above
+            }
+            lappend chosen $number
+        }
+        lappend result [lrange $chosen 0 [expr {$count - 1}]]
+    }
+    return $result
+}
+
+# Choose assemblies that keep the largest |DNL| least
+# Among the candidates of each code, a dynamic programme over the codes of
+# the central range finds the sequence whose largest |DNL| is least, with the
+# end-point LSB of that range. Each pair of end candidates fixes the LSB and
+# is tried in turn. Codes outside the range keep their nearest assembly.
+# Ties go to the smaller sum of candidate ranks along the way, then to the
+# lower candidate, so the result repeats. Gives the assemblies and the
+# largest |DNL|.
+proc ::rsdac::search::least_dnl {sums lists low high} {
+    variable tie
+    set choice [lmap list $lists {lindex $list 0}]
+    set levels [lmap list $lists {lmap number $list {lindex $sums $number}}]
+    set best {}
+    set span [expr {double($high - $low)}]
+    set low_levels [lindex $levels $low]
+    set high_levels [lindex $levels $high]
+    for {set first 0} {$first < [llength $low_levels]} {incr first} {
+        for {set end 0} {$end < [llength $high_levels]} {incr end} {
+            set lsb [expr {([lindex $high_levels $end] - [lindex $low_levels $first]) / $span}]
+            if {$lsb <= 0} {
+                continue
+            }
+
+            # Walk the codes in LSB, keeping the best way into each candidate
+            # A pair is dropped once every way is already worse than the
+            # best pair so far.
+            set worst [list 0.0]
+            set ranks [list $first]
+            set previous [list [expr {[lindex $low_levels $first] / $lsb}]]
+            set back {}
+            set dropped 0
+            for {set code [expr {$low + 1}]} {$code <= $high} {incr code} {
+                set here [lindex $levels $code]
+                set indices [expr {$code == $high ? [list $end] : [lsearch -all $here *]}]
+                set next_worst {}
+                set next_ranks {}
+                set next_levels {}
+                set from {}
+                foreach j $indices {
+                    set level [expr {[lindex $here $j] / $lsb}]
+                    set pick 0
+                    set kept {}
+                    foreach before $previous before_worst $worst before_rank $ranks {
+                        set value [expr {max($before_worst, abs($level - $before - 1.0))}]
+                        set rank [expr {$before_rank + $j}]
+                        if {$kept eq "" || $value < $kept - $tie
+                            || ($value <= $kept + $tie && $rank < $kept_rank)} {
+                            set kept $value
+                            set kept_rank $rank
+                            set kept_from $pick
+                        }
+                        incr pick
+                    }
+                    lappend next_worst $kept
+                    lappend next_ranks $kept_rank
+                    lappend next_levels $level
+                    lappend from [list $j $kept_from]
+                }
+                set worst $next_worst
+                set ranks $next_ranks
+                set previous $next_levels
+                lappend back $from
+                if {$best ne "" && [tcl::mathfunc::min {*}$worst] > [lindex $best 0] + $tie} {
+                    set dropped 1
+                    break
+                }
+            }
+            if {$dropped} {
+                continue
+            }
+
+            # Keep the best pair of ends
+            set value [lindex $worst 0]
+            set rank [lindex $ranks 0]
+            if {$best eq "" || $value < [lindex $best 0] - $tie
+                || ($value <= [lindex $best 0] + $tie && $rank < [lindex $best 1])} {
+                set best [list $value $rank $first $back]
+            }
+        }
+    }
+    if {$best eq ""} {
+        ::rsdac::refuse "no pair of end candidates gives a rising range, so no LSB can be formed"
+    }
+
+    # Trace the chosen sequence back
+    lassign $best value rank first back
+    set position 0
+    for {set code $high} {$code > $low} {incr code -1} {
+        lassign [lindex $back [expr {$code - $low - 1}] $position] j position
+        lset choice $code [lindex $lists $code $j]
+    }
+    lset choice $low [lindex $lists $low $first]
+    return [list $choice $value]
+}
+
+# Calibrate for the least DNL at N0
+# Gives the assemblies of every code of the N0-bit table.
+proc ::rsdac::search::dnl_assign {weights bits count delta} {
+    if {![string is integer -strict $count] || $count < 1 || $count > 16} {
+        ::rsdac::refuse "the candidate count must be a whole number from 1 to 16, not '$count'"
+    }
+    if {$bits > 12} {
+        ::rsdac::refuse "the search runs for N0 up to 12, not $bits"
+    }
+    lassign [subset_sums $weights] sums order
+    set lists [candidates $sums $order [targets $bits $bits] $count]
+    lassign [::rsdac::metrics::central $bits $delta] low high
+    return [lindex [least_dnl $sums $lists $low $high] 0]
+}
+
 # Assign an assembly to every code of a resolution
 proc ::rsdac::search::assign {weights bits resolution mode} {
     variable modes

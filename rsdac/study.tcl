@@ -20,7 +20,15 @@ namespace eval ::rsdac::study {
         bw8-27c       {grouping bw bits 8 temperature 27 factor 1.00}
         un10          {grouping un bits 10 temperature 27 factor 1.00}
         hs10          {grouping hs bits 10 temperature 27 factor 1.00}
+        un8-27c-dnl   {grouping un bits 8 temperature 27 factor 1.00 criterion dnl}
+        un8-tail      {grouping un bits 8 temperature 27 factor 1.00 criterion both}
     }
+
+    # Set the candidates of the least-DNL criterion
+    variable candidates 4
+
+    # Set the two-sided confidence of the failing fraction's interval
+    variable confidence 0.95
 }
 
 # Check a list of finite numbers
@@ -52,9 +60,12 @@ proc ::rsdac::study::settings {name} {
     if {![dict exists $series $name]} {
         ::rsdac::refuse "series '$name' is not known; the series are [join [dict keys $series] {, }]"
     }
-    set settings [dict get $series $name]
+    set settings [dict merge {criterion nearest} [dict get $series $name]]
     set bits [dict get $settings bits]
-    if {$bits == 8} {
+    if {[dict get $settings criterion] eq "both"} {
+        dict set settings resolutions {8 10}
+        dict set settings deltas {0.95}
+    } elseif {$bits == 8} {
         dict set settings resolutions {8 10 12}
         dict set settings deltas {0.95}
     } else {
@@ -133,7 +144,25 @@ proc ::rsdac::study::moments {values} {
 }
 
 # Name the columns of a sample's figures
-proc ::rsdac::study::columns {bits resolutions deltas} {
+# A series that compares both criteria gives, for each, the |DNL|, H at N0,
+# the code of the worst step and the largest |INL|, then H at the finer
+# resolutions, which come from the nearest references alone.
+proc ::rsdac::study::columns {bits resolutions deltas {criterion nearest}} {
+    if {$criterion eq "both"} {
+        set result {}
+        foreach name {nearest dnl} {
+            lappend result dnl_${bits}_$name code_${bits}_$name inl_${bits}_$name \
+                h_${bits}_[lindex $deltas 0]_$name
+        }
+        foreach resolution $resolutions {
+            if {$resolution != $bits} {
+                foreach delta $deltas {
+                    lappend result h_${resolution}_$delta
+                }
+            }
+        }
+        return $result
+    }
     set result [list dnl_$bits]
     foreach resolution $resolutions {
         foreach delta $deltas {
@@ -149,9 +178,11 @@ proc ::rsdac::study::columns {bits resolutions deltas} {
 # every resolution come from one search at the finest, because a coarser
 # target is exactly every 2^(Nk_max - Nk)-th target of the finest and the
 # nearest sum of a target does not depend on the other targets. This saves
-# a walk over the sorted sums for each further resolution.
-proc ::rsdac::study::figures {weights bits resolutions deltas} {
+# a walk over the sorted sums for each further resolution. The dnl criterion
+# replaces the N0-bit assemblies only; the finer tables keep the nearest.
+proc ::rsdac::study::figures {weights bits resolutions deltas {criterion nearest}} {
     variable delta
+    variable candidates
     set finest [tcl::mathfunc::max {*}$resolutions]
     lassign [::rsdac::search::subset_sums $weights] sums order
     set assemblies [::rsdac::search::nearest $sums $order [::rsdac::search::targets $bits $finest]]
@@ -167,6 +198,47 @@ proc ::rsdac::study::figures {weights bits resolutions deltas} {
         }
         lappend list 1.0
         dict set references $resolution $list
+    }
+
+    # Form the least-DNL references at N0
+    if {$criterion in {dnl both}} {
+        set lists [::rsdac::search::candidates $sums $order \
+            [::rsdac::search::targets $bits $bits] $candidates]
+        lassign [::rsdac::metrics::central $bits $delta] low high
+        set chosen [lindex [::rsdac::search::least_dnl $sums $lists $low $high] 0]
+        set least [lmap number $chosen {expr {[lindex $sums $number] / $full}}]
+        lappend least 1.0
+    }
+
+    # Measure the N0-bit table of each criterion
+    set tables [dict create nearest [dict get $references $bits]]
+    if {$criterion in {dnl both}} {
+        dict set tables dnl $least
+    }
+    if {$criterion eq "dnl"} {
+        dict set references $bits $least
+    }
+    if {$criterion eq "both"} {
+        set result {}
+        foreach name {nearest dnl} {
+            set table [dict get $tables $name]
+            set linearity [::rsdac::metrics::linearity $table $bits $delta]
+            set error [::rsdac::metrics::mean_square $table $bits [lindex $deltas 0]]
+            lappend result [dict get $linearity dnl_max] [dict get $linearity dnl_max_code] \
+                [dict get $linearity inl_max] \
+                [lindex [::rsdac::metrics::entropy $error [lindex $deltas 0]] 0]
+        }
+        foreach resolution $resolutions {
+            if {$resolution == $bits} {
+                continue
+            }
+            foreach range $deltas {
+                set error [::rsdac::metrics::mean_square [dict get $references $resolution] \
+                    $resolution $range]
+                lappend result [lindex [::rsdac::metrics::entropy $error $range] 0]
+            }
+        }
+        return $result
     }
 
     # Measure DNL and H
@@ -192,7 +264,7 @@ proc ::rsdac::study::run {settings sigma seed first count} {
     for {set index $first} {$index < $first + $count} {incr index} {
         set sample [::rsdac::sample::components $nominal $sigma $seed $index]
         set weights [scale $sample $bits]
-        lappend rows [list $index {*}[figures $weights $bits $resolutions $deltas]]
+        lappend rows [list $index {*}[figures $weights $bits $resolutions $deltas $criterion]]
     }
     return $rows
 }
@@ -211,6 +283,9 @@ proc ::rsdac::study::summary {names rows} {
         set column [expr {[lsearch -exact $names $name] + 1}]
         set values [lmap row $rows {lindex $row $column}]
         numbers $values "column $name"
+        if {![string match dnl_* $name] && ![string match h_* $name]} {
+            continue
+        }
         if {[string match dnl_* $name]} {
             set fraction [failing $values $dnl_limit]
             dict set result dnl_worst [tcl::mathfunc::max {*}$values]
@@ -345,6 +420,136 @@ proc ::rsdac::study::series_table {command name points} {
                 [format %.6g [dict get $summary ${h}_worst]]
         }
         lappend lines [join $row]
+    }
+    return [join $lines \n]\n
+}
+
+# Give the binomial chance of at most k failures in n
+# The terms are built from the first by their ratio, in logs, so that n of
+# 10,000 or more neither overflows nor underflows.
+proc ::rsdac::study::binomial_cdf {k n p} {
+    if {$p <= 0.0} {
+        return 1.0
+    }
+    if {$p >= 1.0} {
+        return [expr {$k >= $n ? 1.0 : 0.0}]
+    }
+    set log_term [expr {$n * log(1.0 - $p)}]
+    set total [expr {exp($log_term)}]
+    for {set i 1} {$i <= $k} {incr i} {
+        set log_term [expr {$log_term + log(double($n - $i + 1) / $i) + log($p / (1.0 - $p))}]
+        set total [expr {$total + exp($log_term)}]
+    }
+    return [expr {min(1.0, $total)}]
+}
+
+# Give the exact interval of a failing fraction
+# Clopper and Pearson's interval: the bounds are the fractions at which k or
+# more, and k or fewer, failures in n each have the chance (1 - confidence)
+# / 2. Each bound is found by bisection to 1e-12.
+proc ::rsdac::study::interval {k n {confidence 0.95}} {
+    set k [whole $k "the failing count" 0 1000000000]
+    set n [whole $n "the sample count" 1 1000000000]
+    if {$k > $n} {
+        ::rsdac::refuse "the failing count $k exceeds the sample count $n"
+    }
+    set tail [expr {(1.0 - $confidence) / 2.0}]
+
+    # Find the lower bound, where k or more failures have the tail's chance
+    set lower 0.0
+    if {$k > 0} {
+        set low 0.0
+        set high [expr {double($k) / $n}]
+        while {$high - $low > 1e-12} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {1.0 - [binomial_cdf [expr {$k - 1}] $n $middle] < $tail} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set lower $low
+    }
+
+    # Find the upper bound, where k or fewer failures have the tail's chance
+    set upper 1.0
+    if {$k < $n} {
+        set low [expr {double($k) / $n}]
+        set high 1.0
+        while {$high - $low > 1e-12} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[binomial_cdf $k $n $middle] > $tail} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set upper $high
+    }
+    return [list $lower $upper]
+}
+
+# Write the table of the tail points
+# One row a sigma and criterion: the failing count with its exact 95 %
+# interval, the chance of a clean 40-sample row at the fraction and at its
+# upper bound, the worst, 99.9th and 99th percentile |DNL|, the codes where
+# the failing samples have their worst step, mean H at N0 and N0 + 2 and
+# the worst |INL|.
+proc ::rsdac::study::tail_table {command points} {
+    variable dnl_limit
+    variable row_samples
+    variable confidence
+    set keys [lsort -real -index 1 [lmap key [dict keys $points] {
+        expr {[lindex $key 0] eq "un8-tail" ? $key : [continue]}
+    }]]
+    if {[llength $keys] == 0} {
+        return {}
+    }
+    set seeds [lsort -unique -integer [concat {*}[lmap key $keys {dict get $points $key seeds}]]]
+    set lines [list "# written by $command" \
+        "# series un8-tail: UN, N0 = 8, 27 C; seed [join $seeds {, }]; DNL and INL at Nk = 8\
+            over the central 95 %; interval exact (Clopper-Pearson) at $confidence" \
+        [join {sigma_m_pct criterion samples failing failing_low failing_high row_chance\
+            row_chance_low dnl_worst dnl_p999 dnl_p99 failing_codes h8_mean h10_mean inl_worst}]]
+    foreach key $keys {
+        set entry [dict get $points $key]
+        set names [dict get $entry names]
+        set rows [dict get $entry rows]
+        set count [llength $rows]
+        foreach name {nearest dnl} {
+            set column [expr {[lsearch -exact $names dnl_8_$name] + 1}]
+            set code_column [expr {[lsearch -exact $names code_8_$name] + 1}]
+            set inl_column [expr {[lsearch -exact $names inl_8_$name] + 1}]
+            set h8_column [expr {[lsearch -exact $names h_8_0.95_$name] + 1}]
+            set h10_column [expr {[lsearch -exact $names h_10_0.95] + 1}]
+            if {0 in [list $column $code_column $inl_column $h8_column $h10_column]} {
+                ::rsdac::refuse "tail point $key lacks a column of criterion $name"
+            }
+            set values [lmap row $rows {lindex $row $column}]
+            numbers $values "column dnl_8_$name"
+            set failed 0
+            set codes {}
+            foreach row $rows {
+                if {[lindex $row $column] > $dnl_limit} {
+                    incr failed
+                    dict incr codes [expr {int([lindex $row $code_column])}]
+                }
+            }
+            lassign [interval $failed $count $confidence] low high
+            set fraction [expr {double($failed) / $count}]
+            set code_text [expr {[dict size $codes] ? [join [lmap {code n} [lsort -stride 2 \
+                -integer -index 0 $codes] {expr {"$code:$n"}}] ,] : "-"}]
+            lappend lines [join [list [format %.4g [expr {[dict get $entry point sigma] * 100}]] \
+                $name $count $failed [format %.6g $low] [format %.6g $high] \
+                [format %.6g [row_chance $fraction $row_samples]] \
+                [format %.6g [row_chance $high $row_samples]] \
+                [format %.6g [tcl::mathfunc::max {*}$values]] \
+                [format %.6g [percentile $values 0.999]] [format %.6g [percentile $values 0.99]] \
+                $code_text \
+                [format %.6g [lindex [moments [lmap row $rows {lindex $row $h8_column}]] 0]] \
+                [format %.6g [lindex [moments [lmap row $rows {lindex $row $h10_column}]] 0]] \
+                [format %.6g [tcl::mathfunc::max {*}[lmap row $rows {lindex $row $inl_column}]]]]]
+        }
     }
     return [join $lines \n]\n
 }
@@ -539,7 +744,7 @@ proc ::rsdac::study::merge {folder out script command} {
     set seeds {}
     set counts {}
     foreach name [dict keys $series] {
-        if {[dict get [settings $name] bits] != 8} {
+        if {[dict get [settings $name] bits] != 8 || [dict get [settings $name] criterion] eq "both"} {
             continue
         }
         set text [series_table $command $name $points]
@@ -551,10 +756,18 @@ proc ::rsdac::study::merge {folder out script command} {
         lappend written [file join $out $name.dat]
     }
     dict for {key entry} $points {
-        if {[dict get [settings [lindex $key 0]] bits] == 8} {
+        if {[dict get [settings [lindex $key 0]] bits] == 8
+                && [dict get [settings [lindex $key 0]] criterion] ne "both"} {
             lappend seeds {*}[dict get $entry seeds]
             lappend counts [llength [dict get $entry rows]]
         }
+    }
+
+    # Write the tail table
+    set text [tail_table $command $points]
+    if {$text ne ""} {
+        write_file [file join $out tail.dat] $text
+        lappend written [file join $out tail.dat]
     }
 
     # Write the 10-bit table
@@ -642,10 +855,10 @@ proc ::rsdac::study::point {command name settings sigma seed first count out} {
     # Write the samples
     set point [dict create series $name grouping [dict get $settings grouping] \
         bits [dict get $settings bits] temperature [dict get $settings temperature] \
-        factor [dict get $settings factor] sigma $sigma sigma_m $actual seed $seed \
-        first $first count $count seconds $seconds]
+        factor [dict get $settings factor] criterion [dict get $settings criterion] \
+        sigma $sigma sigma_m $actual seed $seed first $first count $count seconds $seconds]
     set names [columns [dict get $settings bits] [dict get $settings resolutions] \
-        [dict get $settings deltas]]
+        [dict get $settings deltas] [dict get $settings criterion]]
     write_point $out $command $point $names $rows
     puts "rsdac study: $label: wrote $out in $seconds s"
 }

@@ -166,6 +166,44 @@ test metrics-10 {the nominal UN references of the committed currents} -body {
     list $code [dict get [figures $output] high_code]
 } -result {0 255}
 
+# Levels 0, 1, 1 and 3 of weights 1 and 2, codes 1 and 2 on one assembly.
+# The LSB is 3 / 3 = 1, so INL is 0, 0, -1 and 0: the worst |INL| is 1 at
+# code 2, and negative. The step from code 1 to 2 is -1 LSB exactly, two equal
+# levels, which is no inversion.
+test metrics-11 {a negative INL counts as the worst, and equal levels are no inversion} -body {
+    set table [scratch_file equal_levels.txt "bits 2\ngrouping bw\nresolution 2\n0 00\n1 10\n2 10\n3 11\n"]
+    lassign [run metrics -components [components equal_levels_components.txt 2 bw {1 2}] \
+        -assignment $table -delta 1] code output
+    set found [figures $output]
+    list $code [format %.6f [dict get $found inl_max_lsb]] [dict get $found inl_max_code] \
+        [dict get $found inversions]
+} -result {0 1.000000 2 0}
+
+test refuse-assignment-4 {a code past the last of the resolution is refused} -body {
+    set path [scratch_file past_code.txt "bits 2\ngrouping bw\nresolution 2\n0 00\n1 10\n2 01\n4 11\n"]
+    lassign [run metrics -components [components past_code_components.txt 2 bw {1 2}] \
+        -assignment $path] code output
+    list $code [string match "*expected a code from 0 to 3*" $output]
+} -result {1 1}
+
+test refuse-assignment-5 {a negative code is refused} -body {
+    set path [scratch_file negative_code.txt "bits 2\ngrouping bw\nresolution 2\n-1 00\n1 10\n2 01\n3 11\n"]
+    lassign [run metrics -components [components negative_code_components.txt 2 bw {1 2}] \
+        -assignment $path] code output
+    list $code [string match "*expected a code from 0 to 3*" $output]
+} -result {1 1}
+
+test read-magnitude-1 {a value of -1e301 is refused as not finite} -body {
+    set path [components huge_negative.txt 2 bw {1 -1e301}]
+    list [catch {::rsdac::files::components $path} message] \
+        [string match "*'-1e301' is not a finite number*" $message]
+} -result {1 1}
+
+test read-magnitude-2 {a value of exactly 1e300 is read} -body {
+    set path [components huge.txt 2 bw {1 1e300}]
+    catch {::rsdac::files::components $path}
+} -result 0
+
 # Check each refused component file
 foreach {name file pattern} {
     missing   components_absent.txt       "*missing or unreadable*"

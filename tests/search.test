@@ -146,6 +146,116 @@ test calibrate-stamp {the stamp records the currents and the table's digest} -bo
         [regexp -line "^table_md5 [string tolower [md5::md5 -hex $rom]]\$" $stamp]
 } -result {0 1 1}
 
+test calibrate-tenbit {a 10-bit table of exactly 1,024 codes fills the ROM} -body {
+    set prefix [fresh tenbit]
+    lassign [run calibrate -components [file join $cases calibration_un8_seed1.txt] \
+        -out $prefix -resolution 10] code
+    set fh [open $prefix.hex r]
+    set words [split [string trimright [read $fh] \n] \n]
+    close $fh
+    list $code [llength $words] [lindex $words end]
+} -result {0 1024 7fff}
+
+test calibrate-elevenbit {an 11-bit table of 2,048 codes is refused} -body {
+    set prefix [fresh elevenbit]
+    lassign [run calibrate -components [file join $cases calibration_un8_seed1.txt] \
+        -out $prefix -resolution 11] code output
+    list $code [string match "*the ROM holds 1024 codes*" $output] \
+        [llength [glob -nocomplain $prefix.*]]
+} -result {1 1 0}
+
+# Worked by hand, components taken heaviest first:
+# Weights 1, 2 and 3, target 2. Weight 3: keep leaves 2 off, adding leaves 1,
+# so add (sum 3). Weight 2: keep leaves 1 off, adding leaves 3, swapping the 3
+# for the 2 leaves 0, so swap (sum 2). Weight 1: keep leaves 0, so keep. The
+# assembly is the 2 alone, number 2.
+# Weights 1, 2 and 3, target 0: nothing added comes nearer, number 0.
+# Weights 1 and 1, target 0.7: the first 1 is added (0.3 off against 0.7);
+# swapping it for the second 1 is no nearer, so it stays, number 1.
+test approx-hand {the approximate search against hand-worked cases} -body {
+    list [::rsdac::search::approx {1 2 3} {2 0}] [::rsdac::search::approx {1 1} {0.7}]
+} -result {{2 0} 1}
+
+# Calibrate a component file and give its largest |DNL| and code
+proc calibrated_dnl {path criterion} {
+    set prefix [fresh [file rootname [file tail $path]]_$criterion]
+    lassign [run calibrate -components $path -out $prefix -criterion $criterion] code
+    lassign [run metrics -components $path -assignment $prefix.txt -delta 0.95] metrics_code output
+    set found [figures $output]
+    return [list $code $metrics_code [format %.4f [dict get $found dnl_max_lsb]] \
+        [dict get $found dnl_max_code]]
+}
+
+# The two samples from a draw outside the project
+# An independent reading of the engine found 0.506 LSB at code 247 and 0.621
+# LSB at code 248 with the nearest assemblies. A figure above 0.5 LSB under
+# nearest is the physics of the sample, and the tests hold the figures that
+# each criterion gives.
+set fixtures [file join $root tests fixtures]
+test criterion-1 {the first outside sample under both criteria} -body {
+    set path [file join $fixtures tail_16pct_sample1.txt]
+    set nearest [calibrated_dnl $path nearest]
+    set least [calibrated_dnl $path dnl]
+    puts "criterion-1: nearest $nearest, dnl $least"
+    list $nearest $least
+} -result {{0 0 0.5059 247} {0 0 0.3533 21}}
+
+test criterion-2 {the second outside sample under both criteria} -body {
+    set path [file join $fixtures tail_16pct_sample2.txt]
+    set nearest [calibrated_dnl $path nearest]
+    set least [calibrated_dnl $path dnl]
+    puts "criterion-2: nearest $nearest, dnl $least"
+    list $nearest $least
+} -result {{0 0 0.6205 248} {0 0 0.1400 74}}
+
+# Ideal binary weights give many sequences with no DNL at all, all ties
+test criterion-3 {a tie between sequences goes the same way twice, to the nearest} -body {
+    set weights {1.0 2.0 4.0 8.0}
+    set first [::rsdac::search::dnl_assign $weights 4 4 0.95]
+    set second [::rsdac::search::dnl_assign $weights 4 4 0.95]
+    list [expr {$first eq $second}] [expr {$first eq [::rsdac::search::assign $weights 4 4 exact]}]
+} -result {1 1}
+
+test criterion-4 {an unknown criterion is refused and writes nothing} -body {
+    set prefix [fresh unknown_criterion]
+    lassign [run calibrate -components [file join $cases calibration_un8_seed1.txt] \
+        -out $prefix -criterion lowest] code output
+    list $code [string match "*criterion 'lowest' is not known*" $output] \
+        [llength [glob -nocomplain $prefix.*]]
+} -result {1 1 0}
+
+test criterion-5 {the dnl criterion refuses the 10-bit table} -body {
+    lassign [run calibrate -components [file join $cases calibration_un8_seed1.txt] \
+        -out [fresh tenbit_dnl] -criterion dnl -resolution 10] code output
+    list $code [string match "*makes the 8-bit table only*" $output]
+} -result {1 1}
+
+test criterion-6 {a candidate count of 0 or a word is refused} -body {
+    set path [file join $cases calibration_un8_seed1.txt]
+    lassign [run calibrate -components $path -out [fresh zero] -criterion dnl -candidates 0] zero
+    lassign [run calibrate -components $path -out [fresh word] -criterion dnl -candidates four] word
+    list $zero $word
+} -result {1 1}
+
+test criterion-7 {the stamp records the criterion and its candidates} -body {
+    set prefix [fresh stamp_dnl]
+    lassign [run calibrate -components [file join $cases calibration_un8_seed1.txt] \
+        -out $prefix -criterion dnl -candidates 6] code
+    set fh [open $prefix.stamp r]
+    set stamp [read $fh]
+    close $fh
+    list $code [regexp -line {^criterion dnl$} $stamp] [regexp -line {^candidates 6$} $stamp]
+} -result {0 1 1}
+
+# The sums of 1.1, 1.9 and 4.2 are 0, 1.1, 1.9, 3.0, 4.2, 5.3, 6.1 and 7.2.
+# For a target of 3.0 the two at or below are 3.0 and 1.9 and the two above
+# are 4.2 and 5.3, ranked by distance 0, 1.1, 1.2 and 2.3.
+test criterion-8 {each code's candidates lie on both sides, the nearest first} -body {
+    lassign [::rsdac::search::subset_sums {1.1 1.9 4.2}] sums order
+    set lists [::rsdac::search::candidates $sums $order {3.0} 4]
+    lmap number [lindex $lists 0] {format %.4g [lindex $sums $number]}
+} -result {3 1.9 4.2 5.3}
+
 # Check each refused component file
 foreach {name file} {
     short     components_short.txt

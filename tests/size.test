@@ -111,6 +111,46 @@ test check-missing {a fresh run of another size is refused} -body {
         [string match "*hold no run of*" $message]
 } -result {1 1}
 
+test read-zero {a zero spread in the data is refused} -body {
+    set path [pelgrom_data zero.dat {{27 0.42 1.0 0 20} {27 0.42 4.0 6.7 16}}]
+    list [catch {::rsdac::size::read $path} message] [string match "*must be above zero*" $message]
+} -result {1 1}
+
+test choose-target-1 {a target of exactly 1 is refused} -body {
+    set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data whole.dat [ideal_rows 27 0.005 $sizes]]] 27]
+    list [catch {::rsdac::size::choose $fit 1 0.42 2.0} message] \
+        [string match "*target must be a fraction between 0 and 1*" $message]
+} -result {1 1}
+
+# A target met exactly at the data's shortest length may need an L below the
+# data, so it is refused like one met with room to spare.
+test choose-boundary {a target met exactly at the shortest length is refused} -body {
+    set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data edge.dat [ideal_rows 27 0.005 $sizes]]] 27]
+    set predicted [::rsdac::size::predict $fit 0.42 0.5]
+    set target [expr {$predicted / 100.0}]
+    list [expr {$target * 100 == $predicted}] [catch {::rsdac::size::choose $fit $target 0.42 2.0} message] \
+        [string match "*needs L below the data's shortest*" $message]
+} -result {1 1 1}
+
+# gm/Id at W = 0.84 is 10 at every length and at W = 0.42 is 20, so a
+# prediction at 0.84 must read 0.84's own rows alone.
+test predict-width {a prediction reads only the rows of its own width} -body {
+    set rows [concat [ideal_rows 27 0.005 $sizes] \
+        [ideal_rows 27 0.005 {{0.84 0.5 10} {0.84 1.0 10} {0.84 2.0 10} {0.84 4.0 10} {0.84 8.0 10}}]]
+    set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data widths.dat $rows]] 27]
+    set alone [::rsdac::size::fit [::rsdac::size::read [pelgrom_data wide_only.dat \
+        [ideal_rows 27 0.005 {{0.84 0.5 10} {0.84 1.0 10} {0.84 2.0 10} {0.84 4.0 10} {0.84 8.0 10}}]]] 27]
+    format %.6f [expr {[::rsdac::size::predict $fit 0.84 3.0] / [::rsdac::size::predict $alone 0.84 3.0]}]
+} -result 1.000000
+
+test check-narrower {a fresh run of a narrower device is not taken as the chosen one} -body {
+    set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data narrower.dat [ideal_rows 27 0.005 $sizes]]] 27]
+    set choice [::rsdac::size::choose $fit 0.15 0.42 2.0]
+    set fresh [pelgrom_data narrower_fresh.dat [list [list 27 0.30 [dict get $choice chosen_l] 15 20]]]
+    list [catch {::rsdac::size::check [::rsdac::size::read $fresh] 27 $choice} message] \
+        [string match "*hold no run of*" $message]
+} -result {1 1}
+
 test spread-1 {the relative spread against a hand calculation} -body {
     # Values 90, 100, 110: mean 100, sample deviation sqrt(200 / 2) = 10, so 10 %.
     lmap value [::rsdac::pelgrom::spread {90 100 110}] {format %.6f $value}

@@ -190,4 +190,45 @@ test study-command-2 {the command writes a point that names its command} -body {
     list $code $first
 } -match glob -result {0 {# written by rsdac study -step point -series bw8-27c -sigma 5 *}}
 
+# Worked by hand: with no failure in n, the upper bound p solves
+# (1 - p)^n = 0.025, so p = 1 - 0.025^(1/n), 3.6882e-4 at n = 10,000.
+test study-interval-1 {no failure in 10,000 has the upper bound worked by hand} -body {
+    lassign [::rsdac::study::interval 0 10000] low high
+    list $low [format %.6g $high] [format %.6g [expr {1 - 0.025 ** (1.0 / 10000)}]]
+} -result {0.0 0.00036882 0.00036882}
+
+# Poisson limits for three events, 0.619 and 8.767, divided by n
+test study-interval-2 {three failures in 10,000 match the Poisson limits} -body {
+    lassign [::rsdac::study::interval 3 10000] low high
+    list [format %.3g [expr {$low * 10000}]] [format %.3g [expr {$high * 10000}]]
+} -result {0.619 8.76}
+
+test study-interval-3 {every sample failing has an upper bound of 1} -body {
+    lassign [::rsdac::study::interval 5 5] low high
+    list [expr {$low > 0.4 && $low < 0.6}] $high
+} -result {1 1.0}
+
+test study-interval-4 {more failures than samples, or a garbled count, are refused} -body {
+    list [catch {::rsdac::study::interval 6 5}] [catch {::rsdac::study::interval x 5}]
+} -result {1 1}
+
+test study-tail-1 {a tail sample gives both criteria with codes and INL} -body {
+    set settings [::rsdac::study::settings un8-tail]
+    set names [::rsdac::study::columns 8 [dict get $settings resolutions] \
+        [dict get $settings deltas] both]
+    set row [lindex [::rsdac::study::run $settings 0.16 13 0 1] 0]
+    list [llength $names] [expr {[llength $row] - 1}] [lrange $names 0 4]
+} -result {9 9 {dnl_8_nearest code_8_nearest inl_8_nearest h_8_0.95_nearest dnl_8_dnl}}
+
+test study-tail-2 {the least-DNL criterion never does worse than nearest} -body {
+    set settings [::rsdac::study::settings un8-tail]
+    set worse {}
+    foreach row [::rsdac::study::run $settings 0.04 13 0 6] {
+        if {[lindex $row 5] > [lindex $row 1] + 1e-9} {
+            lappend worse [lindex $row 0]
+        }
+    }
+    set worse
+} -result {}
+
 cleanupTests

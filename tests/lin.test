@@ -1,0 +1,286 @@
+# Lin bench post script tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set hold $::rsdac::lin::hold
+set off 1e-10
+
+# Read the committed sample's component currents
+proc sample_currents {} {
+    set components [::rsdac::files::components [file join $::cases calibration_un8_seed1.txt]]
+    return [dict get $components values]
+}
+
+# Write a waveform that holds each level for one period
+# Two points a period keep the level flat up to the edge where it is sampled.
+proc wave_text {levels} {
+    set lines [list "0 [format %.12g [expr {-[lindex $levels 0]}]]"]
+    set index 0
+    foreach level $levels {
+        set value [format %.12g [expr {-$level}]]
+        lappend lines "[format %.12g [expr {($index + 0.01) * $::hold}]] $value" \
+            "[format %.12g [expr {($index + 1) * $::hold}]] $value"
+        incr index
+    }
+    return [join $lines \n]\n
+}
+
+# Give the phase 1 levels, code 0 with every component off and code k with
+# component k - 1 alone, in the order of the start-up sequence
+proc phase1_levels {currents} {
+    set levels {}
+    foreach code [::rsdac::lin::start_sequence] {
+        set level $::off
+        if {$code > 0} {
+            set level [expr {$::off + [lindex $currents $code-1]}]
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+
+# Run phase 1 in a folder and give the folder, sequence and predicted levels
+# The predicted level of a code is the sum of its components over code 0.
+proc calibrated_run {name} {
+    set folder [fresh $name]
+    file mkdir $folder
+    set currents [sample_currents]
+    set phase1 [file join $folder lin_phase1.txt]
+    set fh [open $phase1 w]
+    puts -nonewline $fh [wave_text [phase1_levels $currents]]
+    close $fh
+    ::rsdac::lin::calibrate_run $phase1 $folder nearest
+    lassign [::rsdac::lin::read_table [file join $folder lin_table.hex]] numbers
+    set levels [::rsdac::lin::predicted $currents [lrange $numbers 0 255]]
+    set sequence [::rsdac::lin::read_sequence [file join $folder lin_sequence.hex]]
+    return [list $folder $sequence $levels $currents]
+}
+
+# Write the whole run's waveform, with phase 2 levels changed by a dict of
+# code to extra current
+proc finish_run {folder sequence levels currents {extra {}}} {
+    set all [phase1_levels $currents]
+    foreach code $sequence {
+        set level [expr {$::off + [lindex $levels $code]}]
+        if {[dict exists $extra $code]} {
+            set level [expr {$level + [dict get $extra $code]}]
+        }
+        lappend all $level
+    }
+    set fh [open [file join $folder lin_wave.txt] w]
+    puts -nonewline $fh [wave_text $all]
+    close $fh
+}
+
+# Give the measured LSB of a run without changes
+proc end_lsb {levels} {
+    lassign [::rsdac::metrics::central 8 0.95] low high
+    expr {([lindex $levels $high] - [lindex $levels $low]) / ($high - $low)}
+}
+
+# Find a swept pair whose next code is not swept, so one change moves one step
+proc lone_pair {sequence} {
+    lassign [::rsdac::metrics::central 8 0.95] low high
+    foreach code [lsort -integer -unique $sequence] {
+        if {$code > $low && $code + 1 < $high && [lsearch $sequence [expr {$code + 1}]] >= 0
+                && [lsearch $sequence [expr {$code + 2}]] < 0
+                && [lsearch $sequence [expr {$code - 1}]] < 0} {
+            return $code
+        }
+    }
+    error "no lone pair in $sequence"
+}
+
+# Set the step after a code to 1 + dnl measured LSB
+proc step_change {levels code dnl} {
+    set lsb [end_lsb $levels]
+    set wanted [expr {[lindex $levels $code] + (1.0 + $dnl) * $lsb}]
+    return [dict create [expr {$code + 1}] [expr {$wanted - [lindex $levels $code+1]}]]
+}
+
+test lin-1 {a run that follows superposition exactly} -body {
+    lassign [calibrated_run exact] folder sequence levels currents
+    finish_run $folder $sequence $levels $currents
+    set result [::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]]
+    list [expr {[dict get $result superposition_lsb] < 1e-6}] \
+        [expr {abs([dict get $result dnl_cal_lsb] - [dict get $result dnl_predicted_lsb]) < 1e-9}] \
+        [expr {[dict get $result swept_codes] == [llength [lsort -unique $sequence]]}] \
+        [expr {[dict get $result swept_codes] >= 8}]
+} -result {1 1 1 1}
+
+foreach {name dnl expected} {past 0.5001 1 under 0.4999 0} {
+    test lin-dnl-$name "a swept step of $dnl LSB" -body {
+        lassign [calibrated_run dnl_$name] folder sequence levels currents
+        set code [lone_pair $sequence]
+        finish_run $folder $sequence $levels $currents [step_change $levels $code $dnl]
+        set result [::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]]
+        list [expr {[dict get $result dnl_cal_lsb] > 0.5}] \
+            [format %.4f [dict get $result dnl_swept_lsb]] [expr {[dict get $result dnl_swept_code] == $code}]
+    } -result [list $expected [format %.4f $dnl] 1]
+}
+
+# Two lone pairs, one 0.3 LSB off and one 0.4 LSB off, in both orders
+foreach {name first second} {last 0.3 0.4 first 0.4 0.3} {
+    test lin-worst-$name "the largest swept |DNL| when it comes $name" -body {
+        lassign [calibrated_run worst_$name] folder sequence levels currents
+        set pairs {}
+        lassign [::rsdac::metrics::central 8 0.95] low high
+        foreach code [lsort -integer -unique $sequence] {
+            if {$code > $low && $code + 1 < $high && [lsearch $sequence [expr {$code + 1}]] >= 0
+                    && [lsearch $sequence [expr {$code + 2}]] < 0
+                    && [lsearch $sequence [expr {$code - 1}]] < 0} {
+                lappend pairs $code
+            }
+        }
+        lassign $pairs low_pair high_pair
+        set extra [dict merge [step_change $levels $low_pair $first] [step_change $levels $high_pair $second]]
+        finish_run $folder $sequence $levels $currents $extra
+        set result [::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]]
+        set expected_code [expr {$first > $second ? $low_pair : $high_pair}]
+        list [format %.4f [dict get $result dnl_swept_lsb]] \
+            [expr {[dict get $result dnl_swept_code] == $expected_code}]
+    } -result {0.4000 1}
+
+    test lin-superposition-$name "the largest superposition error when it comes $name" -body {
+        lassign [calibrated_run superposition_$name] folder sequence levels currents
+        set codes [lsort -integer -unique $sequence]
+        lassign [::rsdac::metrics::central 8 0.95] low high
+        set inner [lmap code $codes {expr {$code != $low && $code != $high ? $code : [continue]}}]
+        set lsb [end_lsb $levels]
+        set a [lindex $inner 0]
+        set b [lindex $inner end]
+        finish_run $folder $sequence $levels $currents \
+            [dict create $a [expr {$first / 10.0 * $lsb}] $b [expr {-$second / 10.0 * $lsb}]]
+        set result [::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]]
+        set expected_code [expr {$first > $second ? $a : $b}]
+        list [format %.4f [dict get $result superposition_lsb]] \
+            [expr {[dict get $result superposition_code] == $expected_code}]
+    } -result {0.0400 1}
+}
+
+# Break one file of a finished run and give the refusal
+proc broken_run {name change} {
+    lassign [calibrated_run $name] folder sequence levels currents
+    finish_run $folder $sequence $levels $currents
+    apply [list {folder} $change] $folder
+    list [catch {::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]} message] $message
+}
+
+test lin-refuse-1 {a missing table is refused} -body {
+    lassign [broken_run no_table {file delete [file join $folder lin_table.hex]}] failed message
+    list $failed [string match "*lin_table.hex is missing*" $message]
+} -result {1 1}
+
+test lin-refuse-2 {a table changed after its stamp is refused as stale} -body {
+    lassign [broken_run stale {
+        set path [file join $folder lin_table.hex]
+        set fh [open $path r]; set text [read $fh]; close $fh
+        regsub {^0000} $text 0001 text
+        set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    }] failed message
+    list $failed [string match "*differs from its stamp's*" $message]
+} -result {1 1}
+
+test lin-refuse-3 {a garbled table word is refused} -body {
+    lassign [broken_run garbled_table {
+        set path [file join $folder lin_table.hex]
+        set fh [open $path r]; set text [read $fh]; close $fh
+        regsub {^0000} $text zz00 text
+        set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    }] failed message
+    list $failed [string match "*'zz00' is no 15-bit word*" $message]
+} -result {1 1}
+
+test lin-refuse-4 {a stamp from other currents is refused} -body {
+    lassign [broken_run other_stamp {
+        set path [file join $folder lin_table.stamp]
+        set fh [open $path r]; set text [read $fh]; close $fh
+        regsub -line {^current 3 .*$} $text {current 3 1e-6} text
+        set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    }] failed message
+    list $failed [string match "*stamp current 3 is 1e-6 A, but this run measured*" $message]
+} -result {1 1}
+
+test lin-refuse-5 {a missing stamp is refused} -body {
+    lassign [broken_run no_stamp {file delete [file join $folder lin_table.stamp]}] failed message
+    list $failed [string match "*stamp*is missing*" $message]
+} -result {1 1}
+
+test lin-refuse-6 {a missing waveform is refused} -body {
+    lassign [broken_run no_wave {file delete [file join $folder lin_wave.txt]}] failed message
+    list $failed [string match "*lin_wave.txt is missing or unreadable*" $message]
+} -result {1 1}
+
+test lin-refuse-7 {a garbled waveform line is refused} -body {
+    lassign [broken_run garbled_wave {
+        set fh [open [file join $folder lin_wave.txt] a]; puts $fh "4e-05 1e-07 2e-07"; close $fh
+    }] failed message
+    list $failed [string match "*expected a time and a value*" $message]
+} -result {1 1}
+
+test lin-refuse-8 {a waveform cut before phase 2 ends is refused} -body {
+    lassign [broken_run cut_wave {
+        set path [file join $folder lin_wave.txt]
+        set fh [open $path r]; set lines [split [string trim [read $fh]] \n]; close $fh
+        set fh [open $path w]; puts $fh [join [lrange $lines 0 end-4] \n]; close $fh
+    }] failed message
+    list $failed [string match "*has no value at*" $message]
+} -result {1 1}
+
+test lin-refuse-9 {a missing sequence is refused} -body {
+    lassign [broken_run no_sequence {file delete [file join $folder lin_sequence.hex]}] failed message
+    list $failed [string match "*lin_sequence.hex is missing*" $message]
+} -result {1 1}
+
+test lin-start-1 {the start-up table enables one component a code} -body {
+    set folder [fresh start]
+    file mkdir $folder
+    ::rsdac::lin::start_files $folder
+    lassign [::rsdac::lin::read_table [file join $folder lin_table.hex]] numbers
+    set fh [open [file join $folder lin_sequence.hex] r]
+    set sequence [split [string trim [read $fh]] \n]
+    close $fh
+    list [lrange $numbers 0 3] [lindex $numbers 15] [lindex $numbers 16] [llength $sequence] \
+        [lrange $sequence 0 2]
+} -result {{0 1 2 4} 16384 0 22 {0000 0000 0001}}
+
+test lin-sequence-1 {a sweep names each code twice} -body {
+    ::rsdac::lin::sweep_sequence {6 44 45 249}
+} -result {6 6 44 44 45 45 249 249}
+
+test lin-calibrate-1 {a failed calibration leaves no table behind} -body {
+    set folder [fresh failed_calibration]
+    file mkdir $folder
+    ::rsdac::lin::start_files $folder
+    set phase1 [file join $folder lin_phase1.txt]
+    set fh [open $phase1 w]
+    puts $fh "0 0\n1e-6 garbled"
+    close $fh
+    list [catch {::rsdac::lin::calibrate_run $phase1 $folder nearest}] \
+        [file exists [file join $folder lin_table.hex]] [file exists [file join $folder lin_sequence.hex]]
+} -result {1 0 0}
+
+# Read a number with an SI suffix from the deck
+proc deck_value {text} {
+    regexp {^([0-9.]+)([a-z]?)$} $text -> number suffix
+    expr {$number * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9} $suffix]}
+}
+
+test lin-deck-1 {the deck's clock, stop and run length fit the sampling times} -body {
+    set fh [open [file join $root benches lin.sp] r]
+    set deck [read $fh]
+    close $fh
+    regexp -line {^Vclk clk 0 PULSE\(0 \{vdd\} (\S+) \S+ \S+ \S+ (\S+)\)$} $deck -> delay period
+    regexp -line {^stop when time > (\S+)$} $deck -> stop
+    regexp -line {^tran \S+ (\S+)} $deck -> stop_time
+    regexp -line {^Vload load 0 PWL\(.* (\S+) \{vdd\} \S+ \{vdd\} \S+ 0\)$} $deck -> load
+    set phase1_end [::rsdac::lin::phase2_start]
+    set longest [expr {2 * (2 + 2 * $::rsdac::lin::pairs)}]
+    list [expr {abs([deck_value $period] - $hold) < 1e-12}] \
+        [expr {abs([deck_value $delay] - $hold) < 1e-12}] \
+        [expr {[deck_value $stop] > $phase1_end && [deck_value $stop] < [deck_value $load]}] \
+        [expr {[deck_value $load] < $phase1_end + 0.1 * $hold}] \
+        [expr {[deck_value $stop_time] > $phase1_end + $longest * $hold}]
+} -result {1 1 1 1 1}
+
+cleanupTests

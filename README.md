@@ -7,8 +7,9 @@ level. rsdac is the Tcl tool that writes the block's netlists and layouts from o
 forms the weight sets, measures references, searches and calibrates, and sizes the unit from a
 Pelgrom fit of the kit.
 
-This release holds the rs_idac8 block as one layout, its four central cells, each drawn from
-source in Magic Tcl and judged by `signoff`, the grouping engine with its calibration, and the
+This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
+source in Magic Tcl and judged by `signoff`, the dc and lin benches that judge the block after
+extraction, the code table that drives it, the grouping engine with its calibration, and the
 unit's sizing.
 
 | cell | what it is |
@@ -25,15 +26,17 @@ You build every netlist and layout with
 
     make
 
-The netlists go to build/netlist/ and the layouts to build/gds/. Every size comes from
-rsdac/rs_idac8_params.tcl, which both the netlist writer and the Magic generators read.
+The netlists go to build/netlist/, the layouts to build/gds/ and the code table's d_cosim library
+to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl, which both the netlist writer and
+the Magic generators read.
 
 You run the tests with
 
     make test
 
-This runs the tcltest files in tests/ with `tclsh tests/all.tcl` and then the numpy check in
-tests/check with pytest. The first run builds a Python environment in build/venv with the
+This runs the tcltest files in tests/ with `tclsh tests/all.tcl`, among them the code table's
+Icarus tests and the guard-ring check on layouts that the tests draw themselves, and then the
+numpy check in tests/check with pytest. The first run builds a Python environment in build/venv with the
 packages pinned in tests/check/requirements.txt, which needs python3 with its venv module and
 access to PyPI. If you already have a Python with those packages, `make test
 PYTHON=path/to/python` uses it and builds nothing.
@@ -44,6 +47,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 |---|---|---|
 | `make sizing` | runs the Pelgrom bench, fits the kit's mismatch and checks the chosen unit | doc/sizing.md |
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
+| `make study-tail` | runs the 10,000-sample tail points and the least-DNL sweep | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
 | `make check-calibration` | calibrates the committed samples and judges their DNL | doc/engine.md |
 | `make placement-map` | draws the placement map of the core with gnuplot | doc/array.md |
@@ -71,7 +75,9 @@ failure is on the pending list.
 | gnuplot | the plots of the studies and the placement map, outside `make test` |
 | Python 3.11 with numpy and pytest | the independent check in tests/check |
 | Magic 8.3 | drawing the layouts |
-| ngspice 45 | the benches in benches/ |
+| ngspice 45 | the benches in benches/, and vlnggen, which builds the code table for d_cosim |
+| Verilator and a C++ compiler | the code table rtl/rs_code_table.v inside ngspice |
+| Icarus Verilog | the code table's own tests |
 | Netgen and KLayout | LVS and DRC inside signoff |
 | the sky130A process kit under PDK_ROOT | devices, models and rules |
 | signoff | DRC, LVS, extraction and the specification table over corners |
@@ -86,6 +92,7 @@ works with an empty HOME.
 | doc/cells.md | the cells, their bench and the unit-to-reference ratio |
 | doc/array.md | the block's floor plan, placement, area and pins |
 | doc/dc.md | the dc bench: full scale, supply current, compliance, crossings and the dc faults |
+| doc/lin.md | the lin bench: the calibration chain, the code table, the sweep rule and calibrated DNL and H |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fit and the unit's sizes |

@@ -56,6 +56,8 @@ every point run again.
 | un8-85c-0.91, un8-85c-0.87 | UN, N0 = 8 | 85 C | 0.91, 0.87 | 1 to 20 by 1 | 1,000 |
 | hs8-27c, bw8-27c | HS and BW, N0 = 8 | 27 C | 1 | 1 to 20 by 1 | 1,000 |
 | un10, hs10 | UN and HS, N0 = 10 | 27 C | 1 | 10 | 400, in slices of 50 |
+| un8-27c-dnl | UN, N0 = 8, least-DNL criterion | 27 C | 1 | as un8-27c | 1,000 |
+| un8-tail | UN, N0 = 8, both criteria | 27 C | 1 | 13, 14, 16, 18, 20 | 10,000, in slices of 1,000 |
 
 The run recorded here took 1 h 18 min on six cores (7.7 core-hours) for everything but the
 wide UN points above 20 %, which a later `make study` added in 6 minutes. A UN or HS point of
@@ -72,6 +74,8 @@ That budget set the count of 400 samples each.
 | groupings-dnl.png, groupings-entropy.png | BW, HS and UN at 27 C |
 | tenbit.png | the paper's 10-bit case |
 | bench-search.txt | the search benchmark |
+| un8-27c-dnl.dat | the UN set at 27 C under the least-DNL criterion, as un8-27c.dat |
+| tail.dat | one row a tail point and criterion, as in the tail section below |
 
 ## The UN set at 27 C
 
@@ -107,7 +111,9 @@ The table comes from doc/study/un8-27c.dat (`make study`, seed 8, 1,000 samples 
 The valley of calibrated DNL opens between 1 % and 2 %, peaks at 11.4 % of samples failing at
 4 %, and closes near 13 %. From 10 % on only one sample of 1,000 fails at any point: sample 863
 reaches 0.60 LSB at 13 %, and in the corner series it fails at every point from 12.65 % to
-13.65 %. No sample fails from 13.8 % to 35 %. At 40 % one other sample reaches 0.52 LSB.
+13.65 %. No sample of this draw fails from 13.8 % to 35 %, and at 40 % one other sample reaches
+0.52 LSB. That clean stretch belongs to this draw of 1,000. The tail points below draw 10,000
+samples with another seed and find three or four failing at every point from 13 % to 16 %.
 
 ![Calibrated DNL of the UN set at 27 C](study/un8-dnl.png)
 
@@ -149,27 +155,22 @@ The table gives the corners around the target, from the same run.
 
 ## Recommended unit mismatch
 
-Size the unit for sigma_m = 18 % at 27 C. Any target from 16 % to 20 % keeps both corners clear
-with the worst factors, and 18 % leaves about the same relative margin on each side.
+Size the unit for sigma_m of 16 % to 20 % at 27 C, and calibrate its 8-bit table with the
+least-DNL criterion. The tail points below, 10,000 samples each, show no failing sample with
+that criterion from 14 % to 20 % and one at 13 %. The unit is sized for 16 % (doc/sizing.md).
 
-| corner | sigma_m at 18 % | bound | margin |
-|---|---|---|---|
-| 85 C, x 0.87 | 15.7 % | the valley: the last failing sample at 13.65 %, none failing from 13.8 % | 2.0 points, 15 % of the bound |
-| 85 C, x 0.91 | 16.4 % | the same | 2.7 points |
-| -40 C, x 1.15 | 20.7 % | where H drops: worst H(10) of 1,000 first under 9.5 bits at 26 % | 5.3 points |
-| -40 C, x 1.27 | 22.9 % | the same | 3.1 points, 12 % of the bound |
+| corner of the 16 % unit | sigma_m | nearest tail point | failing with dnl | row chance with dnl, at its 95 % lower bound |
+|---|---|---|---|---|
+| 27 C | 16 % | 16 % | 0 of 10,000 | 1, at least 0.985 |
+| 85 C, kit's own dependence | 14.3 % to 14.4 % | 14 % | 0 of 10,000 | 1, at least 0.985 |
+| 85 C, worst factor 0.87 | 13.9 % | 13 % and 14 % | 1 and 0 of 10,000 | 0.996 to 1, at least 0.978 |
+| -40 C, kit's own dependence | 18.7 % | 18 % | 0 of 10,000 | 1, at least 0.985 |
+| -40 C, worst factor 1.27 | 20.3 % | 20 % | 0 of 10,000 | 1, at least 0.985 |
 
-The hot bound is a hard one, because the dnl_cal row takes every sample. The cold bound is soft.
-Mean H does not drop at all up to 40 %, and the 26 % point is a single dip of the worst of
-1,000 samples in a stretch figure whose row takes the mean of 40. At every corner of the 18 %
-target the worst \|DNL\| of 1,000 samples is at most 0.394 LSB, worst H(8) at least 7.906 bits
-and worst H(10) at least 9.697 bits.
-
-The unit is sized for 16 %, the low end of this range (doc/sizing.md). A smaller M1 for 18 %
-widens the temperature drift of the unit-to-reference ratio past the cells' 3 % row, and that
-drift also eats into the full-scale window. At 16 % the worst factor puts 85 C at 13.9 %, and
-the fit of the kit's own temperature dependence puts it at 14.4 %. Both lie above the last
-failing sample at 13.65 %, with a margin of 0.25 to 0.8 points, which is thinner than at 18 %.
+With the paper's nearest criterion the same unit would fail three or four samples in 10,000
+at 13 %, 14 % and 16 %, a row chance of 0.984 to 0.988, and no sigma_m in that range would
+avoid it. The cold bound is soft. Mean H does not drop anywhere up to 40 %, and the worst H(10)
+of 1,000 samples first falls under 9.5 bits at 26 %.
 
 ## Comparison with the design review
 
@@ -196,8 +197,68 @@ The study agrees with the review on the shape of the valley, on the worst \|DNL\
 failing against 8 %). At 10 % and 11 % the second implementation found 0.7 % and 0.2 % failing,
 and this study finds none. The review found no failure from 10 % to 15 %, while this study
 finds one sample in 1,000 failing from 12.65 % to 13.65 %, so keeping the hot value above 12 %
-is not enough. With these draws the hot value has to stay above 13.8 %, and the architecture's
-target of 15 % at 27 C therefore moves to 18 %.
+is not enough. The tail points show that with the nearest criterion a floor of about 1 in 3,000
+failing samples persists from 13 % to 16 % and that the least-DNL criterion removes it, which
+sets the recommendation above.
+
+## The tail and the calibration criterion
+
+The tail points draw 10,000 samples at each of 13 %, 14 %, 16 %, 18 % and 20 % at 27 C with seed
+13, in ten slices of 1,000, and calibrate every sample under both criteria, nearest and dnl with
+four candidates (doc/engine.md). You run them with
+
+    make study-tail
+
+which takes 38 minutes on eight cores and writes doc/study/tail.dat. One slice is one command,
+for example
+
+    tclsh bin/rsdac study -step point -series un8-tail -sigma 16 -seed 13 -first 3000 \
+        -samples 1000 -out build/study/un8-tail/s16_slice3.txt
+
+The interval of the failing fraction is Clopper and Pearson's exact 95 % interval, and the row
+chance is (1 - p)^40, given at the fraction and at its upper bound.
+
+| sigma_m | criterion | failing of 10,000 | 95 % interval (%) | row chance, at upper bound | worst \|DNL\| | 99.9th | 99th | codes of the failures | mean H(8) | mean H(10) | worst \|INL\| |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 13 % | nearest | 3 | 0.006 to 0.088 | 0.988, 0.966 | 0.640 | 0.448 | 0.269 | 7, 238, 242 | 7.9228 | 9.9105 | 0.46 |
+| 13 % | dnl | 1 | 0.0003 to 0.056 | 0.996, 0.978 | 0.535 | 0.302 | 0.161 | 65 | 7.9221 | 9.9105 | 0.71 |
+| 14 % | nearest | 3 | 0.006 to 0.088 | 0.988, 0.966 | 0.620 | 0.420 | 0.249 | 11, 15, 127 | 7.9230 | 9.9133 | 0.46 |
+| 14 % | dnl | 0 | 0 to 0.037 | 1, 0.985 | 0.428 | 0.269 | 0.139 | | 7.9223 | 9.9133 | 0.75 |
+| 16 % | nearest | 4 | 0.011 to 0.102 | 0.984, 0.960 | 0.616 | 0.420 | 0.208 | 6 (three), 13 | 7.9231 | 9.9164 | 0.62 |
+| 16 % | dnl | 0 | 0 to 0.037 | 1, 0.985 | 0.380 | 0.236 | 0.122 | | 7.9227 | 9.9164 | 0.69 |
+| 18 % | nearest | 0 | 0 to 0.037 | 1, 0.985 | 0.491 | 0.370 | 0.174 | | 7.9232 | 9.9179 | 0.49 |
+| 18 % | dnl | 0 | 0 to 0.037 | 1, 0.985 | 0.412 | 0.229 | 0.104 | | 7.9228 | 9.9179 | 0.60 |
+| 20 % | nearest | 0 | 0 to 0.037 | 1, 0.985 | 0.498 | 0.356 | 0.163 | | 7.9232 | 9.9186 | 0.43 |
+| 20 % | dnl | 0 | 0 to 0.037 | 1, 0.985 | 0.289 | 0.186 | 0.097 | | 7.9229 | 9.9186 | 0.51 |
+
+The worst \|DNL\| of these points is 0.640 LSB with nearest (13 %) and 0.535 LSB with dnl
+(13 %). Nearest fails most often at the ends of the central range, where the end-point LSB
+takes one code's error, and once at the mid-scale step of code 127. The least-DNL criterion
+lowers the 99.9th and 99th percentiles by a third to a half, costs 0.0003 to 0.0007 bit of mean
+H(8), and leaves
+a worst \|INL\| of up to 0.75 LSB, against 0.62 LSB with nearest. H(10) is the same for both,
+because the 10-bit table keeps the nearest criterion.
+
+The 1,000-sample sweep from 1 % to 40 % was repeated with the least-DNL criterion on the main
+study's samples (seed 8, doc/study/un8-27c-dnl.dat, `make study-tail` as well).
+
+| sigma_m | failing, nearest (%) | failing, dnl (%) | worst \|DNL\|, nearest | worst \|DNL\|, dnl |
+|---|---|---|---|---|
+| 2 % | 2.5 | 1.4 | 0.783 | 0.728 |
+| 3 % | 9.2 | 2.0 | 0.780 | 0.654 |
+| 4 % | 11.4 | 1.5 | 0.738 | 0.565 |
+| 5 % | 6.6 | 0.4 | 0.719 | 0.587 |
+| 6 % | 3.1 | 0.2 | 0.651 | 0.525 |
+| 7 % | 1.1 | 0.0 | 0.658 | 0.454 |
+| 10 % | 0.0 | 0.0 | 0.435 | 0.356 |
+| 13 % | 0.1 | 0.0 | 0.604 | 0.243 |
+| 16 % | 0.0 | 0.0 | 0.408 | 0.195 |
+| 20 % | 0.0 | 0.0 | 0.280 | 0.259 |
+| 40 % | 0.1 | 0.0 | 0.519 | 0.207 |
+
+The valley remains with the least-DNL criterion but is shallower, failing 4.6 and 7.6 times
+less often at 3 % and 4 %, and its last failing sample of 1,000 lies at 6 %. Sample 863, which fails under nearest from 12.65 % to
+13.65 %, passes with 0.243 LSB.
 
 ## Other groupings
 

@@ -139,6 +139,28 @@ Use `-resolution 8` for the 8-bit codes and `-resolution 10` for the 10-bit stre
 refused input writes none of the files. The stamp lets a bench refuse a table that is missing,
 stale or made from another sample's currents.
 
+### Criteria
+
+`-criterion` chooses how each code's assembly is picked.
+
+| criterion | picks | tables |
+|---|---|---|
+| nearest | each code's nearest reference, as the paper does; the default | any resolution |
+| dnl | among `-candidates` assemblies of each code (4 unless given), half the nearest at or below the target and half above, the sequence whose largest \|DNL\| over the central 95 % of codes is least | the N0-bit table only |
+
+The dnl criterion runs a dynamic programme over the central codes for every pair of end
+candidates, since the ends fix the end-point LSB. Ties go to the sequence with the smaller sum of
+candidate ranks, the nearest being rank 0, so it repeats. Codes outside the central range keep
+their nearest assembly. The stamp records the criterion and, for dnl, the candidate count.
+
+The block calibrates its 8-bit table with dnl and its 10-bit stretch table with nearest. The
+specification judges the largest calibrated \|DNL\| of every sample, which is what dnl minimises,
+and the tail study (doc/engine-study.md) finds that it cuts the floor of three or four failing
+samples in 10,000 that nearest leaves from 13 % to 16 % to none from 14 % up and one at 13 %, at
+a cost of under 0.001 bit of mean H(8) and a larger INL, which the specification does not bound. H(10) comes from the nearest 10-bit table, which
+minimises M at every code and so serves H best. `make check-calibration` judges each committed
+sample under both criteria.
+
 `rsdac metrics -limit 0.5` judges the largest |DNL| of a table and exits with code 1 and the
 message "DNL above 0.5 LSB" when it is missed, which includes a table whose levels fall. `make
 check-calibration` calibrates the committed samples in tests/cases/ and judges each at 8 bits and
@@ -161,8 +183,38 @@ computes the weight sets, the references, M and both forms of H from the paper's
 without calling rsdac, for every width from 2 to 16 and on 50 weight sets drawn with a fixed seed
 for N0 from 3 to 10, and compares them with what `rsdac` prints to 1e-9. It also finds the
 nearest assembly for every target by brute force on 50 more sets for N0 from 3 to 6 and checks
-that rsdac's exact search is as near to 1e-9. You run it alone with
+that rsdac's exact search is as near to 1e-9. On 50 UN sets more, for N0 = 3 with four
+candidates and N0 = 4 with two, it checks that the dnl criterion's largest \|DNL\| equals the
+least over every assignment of the same candidates, found by brute force. You run it alone with
 
     python3 -m pytest -q tests/check
 
 after installing tests/check/requirements.txt.
+
+## Test notes
+
+A draw of 24 single-line mutants of the engine at commit 0a7e30d (seed 20261222, one operator
+changed in each) was run against `tclsh tests/all.tcl`, and the tests passed on 15 of them. Each
+was then applied to a copy of rsdac and run against the test file named below, which fails on it
+and passes on the product. Three cannot change a result, for the reason given. None of the rows
+was a fault in the product.
+
+| file and line at 0a7e30d | change | what became of it |
+|---|---|---|
+| calibrate.tcl 20 | `> $rom_words` became `>=` | caught by calibrate-tenbit, a 10-bit table of 1,024 codes |
+| metrics.tcl 93 | the worst INL lost its abs | caught by metrics-11, whose worst INL is -1 LSB |
+| metrics.tcl 106 | `< -1.0` became `<= -1.0` | caught by metrics-11, whose two equal levels are no inversion |
+| files.tcl 121 | `\|\|` became `&&` in the code range | caught by refuse-assignment-4 and -5, codes 4 and -1 at 2 bits |
+| search.tcl 204 | the approximate search's first distance lost its abs | caught by approx-hand |
+| search.tcl 206 | its second distance lost its abs | caught by approx-hand |
+| search.tcl 212 | its swap distance lost its abs | caught by approx-hand |
+| search.tcl 83 | the nearest search's distance below the target lost its abs | equivalent: the sum at the walk's position never exceeds the target, because the empty assembly sums to 0 and no target is negative |
+| size.tcl 43 | `sigma_pct <= 0` became `< 0` | caught by read-zero |
+| size.tcl 206 | the target check `>= 1` became `> 1` | caught by choose-target-1 |
+| size.tcl 221 | `<= $goal` became `< $goal` | caught by choose-boundary, a target met exactly at the shortest length |
+| size.tcl 172 | the width match lost its abs | caught by predict-width, data of two widths |
+| size.tcl 172 | `< 1e-9` became `<= 1e-9` | equivalent unless two widths differ by exactly 1e-9 um in double precision, which no width the data can hold does |
+| size.tcl 247 | the width match lost its abs | caught by check-narrower, a fresh run of a narrower device |
+| size.tcl 247 | `< 1e-9` became `<= 1e-9` | equivalent, as for line 172 |
+| files.tcl 75 | the magnitude bound lost its abs | caught by read-magnitude-1, a value of -1e301 |
+| files.tcl 75 | `>` became `>=` | caught by read-magnitude-2, a value of exactly 1e300 |

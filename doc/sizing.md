@@ -1,10 +1,10 @@
 # Unit sizing
 
 The unit's mirror device M1 sets the mismatch that the calibration works with. The engine study
-recommends a unit current mismatch sigma_m of 18 % at 27 C and accepts 16 % to 20 %, high enough
-that the hot value stays out of the valley of calibrated DNL and low enough that the cold value
-keeps H. The unit is sized for 16 %. This guide gives the fit of the kit's mismatch, the chosen
-sizes, the reason for the target and the runs behind every figure.
+recommends a unit current mismatch sigma_m of 16 % to 20 % at 27 C with the block's least-DNL
+calibration, high enough that the hot value stays out of the valley of calibrated DNL and low
+enough that the cold value keeps H. The unit is sized for 16 %. This guide gives the fit of the
+kit's mismatch, the chosen sizes, the reason for the target and the runs behind every figure.
 
 ## Chosen sizes
 
@@ -27,19 +27,21 @@ widened by the run's own sampling error of 0.77 % rms.
 
 ## The target
 
-The engine study finds no failing sample of calibrated DNL from 13.8 % up, and its last failing
-sample at 13.65 %. At 16 % the hot corner sits at 14.3 % to 14.4 % by the kit's own temperature
-dependence above, and at 13.9 % with the study's worst factor of 0.87, so it clears the valley
-by 0.25 to 0.8 points. The cold corner, 18.7 % here and 20.3 % at the worst factor, stays well
-below the 26 % where H first drops.
+At 16 % the hot corner sits at 14.3 % to 14.4 % by the kit's own temperature dependence above,
+and at 13.9 % with the study's worst factor of 0.87. The cold corner sits at 18.7 % here and
+20.3 % at the worst factor. The engine study's tail points put 10,000 samples at 13 %, 14 %,
+16 %, 18 % and 20 %. With the least-DNL calibration that the block uses, none fails from 14 % to
+20 % and one fails at 13 %, so every corner of the 16 % unit lies where a 40-sample row passes
+with a chance of at least 0.98 at 95 % confidence. With the paper's nearest criterion three or
+four of 10,000 fail at every point from 13 % to 16 %, whatever the exact sigma_m, so no choice
+of size clears that floor. The clean band from 13.8 % that the first study reported came from
+one draw of 1,000 samples and does not hold.
 
-The unit was not sized for the recommended 18 %, because a shorter M1 widens the temperature
-drift of the unit-to-reference ratio. With M1 at 0.42/0.96 for 18 %, the extracted cell bench
-gave 4.77 % at ss and -40 C with the chain trim alone, and the best trim tried on the schematic,
-a reference L 2 % longer, still gave 4.0 %. That drift adds to the reference's random error in
-the 10 % full-scale window. At 0.42/1.18 the ratio holds 2.88 % at worst. The margin on the hot
-side of the valley is the thinner one, and the dnl_cal row over 40 samples at 85 C will tell
-whether it holds.
+The unit was not sized for 18 %, the middle of the range, because a shorter M1 widens the
+temperature drift of the unit-to-reference ratio. With M1 at 0.42/0.96 for 18 %, the extracted
+cell bench gave 4.77 % at ss and -40 C with the chain trim alone, and the best trim tried on the
+schematic, a reference L 2 % longer, still gave 4.0 %. That drift adds to the reference's random
+error in the 10 % full-scale window. At 0.42/1.18 the ratio holds 2.88 % at worst.
 
 ## Running the fit
 
