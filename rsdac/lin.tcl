@@ -176,16 +176,9 @@ proc ::rsdac::lin::start_files {folder} {
     while {[llength $words] < $::rsdac::calibrate::rom_words} {
         lappend words 0000
     }
-    write [file join $folder $table_file] [join $words \n]\n
+    ::rsdac::study::write_file [file join $folder $table_file] [join $words \n]\n
     set codes [lmap code [start_sequence] {format %04x $code}]
-    write [file join $folder $sequence_file] [join $codes \n]\n
-}
-
-# Write a file whole
-proc ::rsdac::lin::write {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
+    ::rsdac::study::write_file [file join $folder $sequence_file] [join $codes \n]\n
 }
 
 # Give the levels that a table predicts from component currents
@@ -255,7 +248,7 @@ proc ::rsdac::lin::calibrate_run {wave_path folder criterion} {
         lappend lines [format %.10g $current]
     }
     set path [file join $folder $components_file]
-    write $path [join $lines \n]\n
+    ::rsdac::study::write_file $path [join $lines \n]\n
     set components [::rsdac::files::components $path]
     set weights [dict get $components weights]
     set numbers [::rsdac::calibrate::assemblies $weights $bits $bits $criterion 4]
@@ -267,10 +260,10 @@ proc ::rsdac::lin::calibrate_run {wave_path folder criterion} {
     # Choose the sweep and write everything
     set codes [sweep_codes [predicted $currents $numbers] $pairs]
     set sequence [sweep_sequence $codes]
-    write [file join $folder $sequence_file] [join [lmap code $sequence {format %04x $code}] \n]\n
-    write [file join $folder $tenbit_prefix.hex] $rom10
-    write [file join $folder $stamp_file] $stamp
-    write [file join $folder $table_file] $rom
+    ::rsdac::study::write_file [file join $folder $sequence_file] [join [lmap code $sequence {format %04x $code}] \n]\n
+    ::rsdac::study::write_file [file join $folder $tenbit_prefix.hex] $rom10
+    ::rsdac::study::write_file [file join $folder $stamp_file] $stamp
+    ::rsdac::study::write_file [file join $folder $table_file] $rom
     return [list $codes $currents]
 }
 
@@ -426,8 +419,7 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
     variable table_file
     variable sequence_file
     variable stamp_file
-    variable start_codes
-    variable hold
+    variable bits
     set wave [read_wave $wave_path]
     lassign [components $wave] off currents
     lassign [read_table [file join $folder $table_file]] numbers rom
@@ -436,5 +428,5 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
 
     # Sample phase 2
     set measured [sampled $wave [phase2_start] $codes]
-    return [figures $currents [lrange $numbers 0 [expr {(1 << $::rsdac::lin::bits) - 1}]] $measured]
+    return [figures $currents [lrange $numbers 0 [expr {(1 << $bits) - 1}]] $measured]
 }

@@ -191,6 +191,18 @@ test lin-refuse-3 {a garbled table word is refused} -body {
     list $failed [string match "*'zz00' is no 15-bit word*" $message]
 } -result {1 1}
 
+# $readmemh reads a short line such as 7f as a word, so the ROM cannot tell
+# it from a whole one; the post script reads four digits a word and refuses it.
+test lin-refuse-10 {a short table line is refused} -body {
+    lassign [broken_run short_line {
+        set path [file join $folder lin_table.hex]
+        set fh [open $path r]; set text [read $fh]; close $fh
+        regsub {^0000} $text 7f text
+        set fh [open $path w]; puts -nonewline $fh $text; close $fh
+    }] failed message
+    list $failed [string match "*'7f' is no 15-bit word*" $message]
+} -result {1 1}
+
 test lin-refuse-4 {a stamp from other currents is refused} -body {
     lassign [broken_run other_stamp {
         set path [file join $folder lin_table.stamp]

@@ -19,8 +19,9 @@ h10, dnl_uncal and superposition rows judge.
 rtl/rs_code_table.v is a ROM of 1024 words of 15 bits, bit k driving SEL[k]. On a rising LOAD it
 marks every word empty and reads lin_table.hex and lin_sequence.hex from the run's folder with
 $readmemh, and it stops the simulation with $fatal if a table word is left unset or the sequence
-is empty or names a code past 1023. Each rising clock edge steps to the next code of the
-sequence, and the last code holds. `make` builds it into build/rtl/rs_code_table.so with ngspice's
+is empty or names a code past 1023. It cannot tell a short line such as 7f from a whole word,
+since $readmemh reads both, so the post script, which reads four hex digits a word, refuses
+that. Each rising clock edge steps to the next code of the sequence, and the last code holds. `make` builds it into build/rtl/rs_code_table.so with ngspice's
 vlnggen script and Verilator. d_cosim takes the first net of a vector as its most significant
 bit, so the deck lists SEL[14] first.
 
