@@ -10,6 +10,10 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
     exit 1
 }
 set folder [file normalize [lindex $argv 0]]
+if {![file isfile [file join $folder run.sp]]} {
+    puts stderr "lin_check: $folder holds no run.sp"
+    exit 1
+}
 set fh [open [file join $folder run.sp] r]
 set deck [read $fh]
 close $fh

@@ -111,9 +111,12 @@ Second review
      - Covered by
    * - A calibration table made at one temperature may no longer hold 0.5 LSB at another,
        because unit mismatch grows by 1.15 to 1.27 when cold.
-     - Not built yet.
-     - The lin bench's description requires a sweep of each saved table at the other
-       temperatures. The row project:table_expiry stays in signoff/pending until it exists.
+     - Fixed.
+     - The expiry bench measures each sample's components from -40 C to 85 C, calibrates at
+       every temperature and uses each table at every other. Its row table_expiry holds the
+       largest DNL within 25 C of calibration at 0.5 LSB on 120 samples, and the expiry
+       guide tells the user to recalibrate after a change of 25 C. At 125 C the worst table
+       reached 1.59 LSB.
    * - VBC and the reference current depend on each other, so the bias can rest with VBC at
        0 V and no output current.
      - Fixed.

@@ -295,4 +295,33 @@ test lin-deck-1 {the deck's clock, stop and run length fit the sampling times} -
         [expr {[deck_value $stop_time] > $phase1_end + $longest * $hold}]
 } -result {1 1 1 1 1}
 
+# Refuse what the operating-point cross-check cannot use
+set check [file join $root benches lin_check.tcl]
+proc check_run {args} {
+    set failed [catch {exec tclsh $::check {*}$args 2>@1} output options]
+    list [expr {$failed ? [lindex [dict get $options -errorcode] 2] : 0}] $output
+}
+
+test lin-check-1 {the cross-check wants a run folder} -body {
+    lassign [check_run] code output
+    list $code [string match "usage:*" $output]
+} -result {1 1}
+
+test lin-check-2 {the cross-check refuses a folder without a run} -body {
+    set run [fresh norun]
+    file mkdir $run
+    lassign [check_run $run] code output
+    list $code [string match "*holds no run.sp*" $output]
+} -result {1 1}
+
+test lin-check-3 {the cross-check refuses a deck of another bench} -body {
+    set run [fresh otherbench]
+    file mkdir $run
+    set fh [open [file join $run run.sp] w]
+    puts $fh "* other\nV1 a 0 1"
+    close $fh
+    lassign [check_run $run] code output
+    list $code [string match "*holds no lin bench*" $output]
+} -result {1 1}
+
 cleanupTests

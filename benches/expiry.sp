@@ -1,0 +1,54 @@
+* rs_idac8 table expiry bench: component currents over temperature
+
+* Supply, ground return and output
+Vdd vdd 0 {vdd}
+Vvss vss 0 0
+Vout iout 0 0.6
+
+* Feed IREF from a source that cannot rise above VDD
+Bref vdd iref I = 1u * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))
+
+* Step the states
+* State 0 turns every component off and state k + 1 turns on component k
+* alone, so one dc sweep of Vstate measures every component.
+Vstate state 0 0
+Bsel14 sel14 0 V = (v(state) > 14.5 && v(state) < 15.5) ? {vdd} : 0
+Bsel13 sel13 0 V = (v(state) > 13.5 && v(state) < 14.5) ? {vdd} : 0
+Bsel12 sel12 0 V = (v(state) > 12.5 && v(state) < 13.5) ? {vdd} : 0
+Bsel11 sel11 0 V = (v(state) > 11.5 && v(state) < 12.5) ? {vdd} : 0
+Bsel10 sel10 0 V = (v(state) > 10.5 && v(state) < 11.5) ? {vdd} : 0
+Bsel9 sel9 0 V = (v(state) > 9.5 && v(state) < 10.5) ? {vdd} : 0
+Bsel8 sel8 0 V = (v(state) > 8.5 && v(state) < 9.5) ? {vdd} : 0
+Bsel7 sel7 0 V = (v(state) > 7.5 && v(state) < 8.5) ? {vdd} : 0
+Bsel6 sel6 0 V = (v(state) > 6.5 && v(state) < 7.5) ? {vdd} : 0
+Bsel5 sel5 0 V = (v(state) > 5.5 && v(state) < 6.5) ? {vdd} : 0
+Bsel4 sel4 0 V = (v(state) > 4.5 && v(state) < 5.5) ? {vdd} : 0
+Bsel3 sel3 0 V = (v(state) > 3.5 && v(state) < 4.5) ? {vdd} : 0
+Bsel2 sel2 0 V = (v(state) > 2.5 && v(state) < 3.5) ? {vdd} : 0
+Bsel1 sel1 0 V = (v(state) > 1.5 && v(state) < 2.5) ? {vdd} : 0
+Bsel0 sel0 0 V = (v(state) > 0.5 && v(state) < 1.5) ? {vdd} : 0
+
+* Report the temperature beside each point
+Btemp temperature 0 V = temper
+
+* The block
+Xdut vdd vss iref iout sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rs_idac8
+
+.control
+* Skip the direct Newton attempt at each point
+* Under the HSPICE compatibility that signoff sets, ngspice solves every
+* point of a dc sweep as a fresh operating point from its junction guesses.
+* The direct attempt failed at every point here before gmin stepping took
+* over, and skipping it cut a 16-point sweep from 9.5 s to 3 s with the
+* same currents to every digit written.
+option noopiter
+
+* Sweep the states at each temperature
+* The outer sweep sets the temperature, so the corner's own temperature
+* takes no part. The post script calibrates at every temperature of the
+* sweep and uses each table at every other.
+dc Vstate 0 15 1 temp -40 85 12.5
+let level = -i(vout)
+wrdata expiry_states.txt v(temperature) level
+.endc
+.end

@@ -1,0 +1,184 @@
+# Table expiry steps
+
+namespace eval ::rsdac::expiry {
+    # Name the run's file
+    variable states_file expiry_states.txt
+
+    # Count the states of each temperature
+    # State 0 has every component off, and state k + 1 turns on component k
+    # alone.
+    variable states 16
+
+    # Calibrate as the block does
+    variable bits 8
+    variable grouping un
+    variable delta 0.95
+    variable criterion dnl
+    variable candidates 4
+    variable limit 0.5
+}
+
+# Read the states that the expiry bench wrote
+# wrdata writes the state as its scale before each vector, so a line holds
+# the state, the temperature, the state again and the output current. The
+# temperatures rise block by block, and each block holds every state once,
+# in order. Anything else is refused.
+proc ::rsdac::expiry::read_states {path} {
+    variable states
+    if {![file isfile $path] || ![file readable $path]} {
+        ::rsdac::refuse "states $path are missing or unreadable"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set blocks {}
+    set levels {}
+    set number 0
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            ::rsdac::refuse "states $path line $number: expected a state, a temperature, the state and a current, found '$line'"
+        }
+        foreach word $words {
+            if {![regexp $::rsdac::files::number $word] || abs(double($word)) > 1e300} {
+                ::rsdac::refuse "states $path line $number: '$word' is not a finite number"
+            }
+        }
+        lassign $words state temperature repeated current
+
+        # Check the state's place in its block
+        set expected [expr {($number - 1) % $states}]
+        if {abs($state - $expected) > 1e-6 || abs($repeated - $expected) > 1e-6} {
+            ::rsdac::refuse "states $path line $number: state $state where state $expected belongs"
+        }
+        if {$expected == 0} {
+            if {[llength $blocks] && $temperature <= [lindex $blocks end 0] + 1e-6} {
+                ::rsdac::refuse "states $path line $number: temperature $temperature does not rise"
+            }
+            lappend blocks [list [expr {double($temperature)}] {}]
+            set levels {}
+        } elseif {abs($temperature - [lindex $blocks end 0]) > 1e-6} {
+            ::rsdac::refuse "states $path line $number: temperature $temperature changes inside a block"
+        }
+        lappend levels [expr {double($current)}]
+        lset blocks end 1 $levels
+    }
+    if {[llength $levels] != $states} {
+        ::rsdac::refuse "states $path end inside a block of $states states"
+    }
+    if {[llength $blocks] < 2} {
+        ::rsdac::refuse "states $path hold [llength $blocks] temperature, and expiry needs two"
+    }
+    return $blocks
+}
+
+# Give the component currents of one block
+# Each is its state's current less state 0's, so the off switches' leakage
+# cancels as on the lin bench.
+proc ::rsdac::expiry::components {levels} {
+    set off [lindex $levels 0]
+    return [lmap level [lrange $levels 1 end] {expr {$level - $off}}]
+}
+
+# Give the largest |DNL| of each table at each temperature
+# Row c holds the table calibrated at temperature c, column t its largest
+# |DNL| over the central codes, predicted from the components at
+# temperature t.
+proc ::rsdac::expiry::matrix {blocks} {
+    variable bits
+    variable grouping
+    variable delta
+    variable criterion
+    variable candidates
+    set sets {}
+    foreach block $blocks {
+        set currents [components [lindex $block 1]]
+        lappend sets [dict create bits $bits grouping $grouping \
+            nominal [::rsdac::weights::nominal $grouping $bits] \
+            weights [::rsdac::study::scale $currents $bits] values $currents]
+    }
+    set rows {}
+    foreach calibrated $sets {
+        set numbers [::rsdac::calibrate::assemblies [dict get $calibrated weights] $bits $bits \
+            $criterion $candidates]
+        set count [llength [dict get $calibrated weights]]
+        set table [dict create resolution $bits \
+            assemblies [lmap number $numbers {::rsdac::search::assembly_string $number $count}]]
+        set row {}
+        foreach used $sets {
+            set result [::rsdac::metrics::linearity [::rsdac::metrics::references $used $table] \
+                $bits $delta]
+            lappend row [dict get $result dnl_max]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Summarise the matrix
+# within_lsb is the largest |DNL| of any table used at most within degrees
+# from where it was made, and hold_c the largest change of temperature up to
+# which every table keeps the limit. With no table past the limit, hold_c
+# is the largest change that the sweep spans.
+proc ::rsdac::expiry::summary {temperatures rows within} {
+    variable limit
+    set count [llength $temperatures]
+    if {[llength $rows] != $count} {
+        ::rsdac::refuse "the matrix has [llength $rows] rows for $count temperatures"
+    }
+    set within_lsb -1.0
+    set fresh_lsb -1.0
+    set breaking {}
+    set span 0.0
+    for {set c 0} {$c < $count} {incr c} {
+        set row [lindex $rows $c]
+        if {[llength $row] != $count} {
+            ::rsdac::refuse "matrix row $c has [llength $row] columns for $count temperatures"
+        }
+        for {set t 0} {$t < $count} {incr t} {
+            set change [expr {abs([lindex $temperatures $t] - [lindex $temperatures $c])}]
+            set dnl [lindex $row $t]
+            set span [expr {max($span, $change)}]
+
+            # Keep the worst table within the stated change
+            if {$change <= $within + 1e-6 && $dnl > $within_lsb} {
+                set within_lsb $dnl
+                set within_made [lindex $temperatures $c]
+                set within_used [lindex $temperatures $t]
+            }
+            if {$c == $t} {
+                set fresh_lsb [expr {max($fresh_lsb, $dnl)}]
+            }
+            if {$dnl > $limit && ($breaking eq {} || $change < $breaking)} {
+                set breaking $change
+            }
+        }
+    }
+
+    # Find the largest change below the first that breaks the limit
+    set hold 0.0
+    for {set c 0} {$c < $count} {incr c} {
+        for {set t 0} {$t < $count} {incr t} {
+            set change [expr {abs([lindex $temperatures $t] - [lindex $temperatures $c])}]
+            if {($breaking eq {} || $change < $breaking - 1e-6) && $change > $hold} {
+                set hold $change
+            }
+        }
+    }
+    set far [expr {max([lindex $rows 0 end], [lindex $rows end 0])}]
+    return [dict create dnl_within_lsb $within_lsb within_made_c $within_made \
+        within_used_c $within_used dnl_fresh_lsb $fresh_lsb dnl_far_lsb $far hold_c $hold \
+        span_c $span]
+}
+
+# Judge a finished expiry run
+proc ::rsdac::expiry::judge_run {path within} {
+    if {![string is double -strict $within] || $within < 0} {
+        ::rsdac::refuse "-within must be a change of temperature of at least 0, not '$within'"
+    }
+    set blocks [read_states $path]
+    set temperatures [lmap block $blocks {lindex $block 0}]
+    set rows [matrix $blocks]
+    return [list [summary $temperatures $rows $within] $temperatures $rows]
+}

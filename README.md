@@ -8,8 +8,8 @@ forms the weight sets, measures references, searches and calibrates, and sizes t
 Pelgrom fit of the kit.
 
 This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
-source in Magic Tcl and judged by `signoff`, the dc and lin benches that judge the block after
-extraction, the code table that drives it, the grouping engine with its calibration, and the
+source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that judge the block
+after extraction, the code table that drives it, the grouping engine with its calibration, and the
 unit's sizing.
 
 | cell | what it is |
@@ -93,6 +93,7 @@ works with an empty HOME.
 | doc/array.md | the block's floor plan, placement, area and pins |
 | doc/dc.md | the dc bench: full scale, supply current, compliance, crossings and the dc faults |
 | doc/lin.md | the lin bench: the calibration chain, the code table, the sweep rule and calibrated DNL and H |
+| doc/expiry.md | the expiry bench: how long a calibration table holds when the temperature moves |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fit and the unit's sizes |

@@ -141,5 +141,7 @@ whole sign-off took 25 min 50 s.
 | item | state |
 |---|---|
 | run time | one run takes 27 s to 33 s on an idle core, with 2,176 time points over its 50 periods at tt and -40 C, against the 20 s that the bench was given (signoff/pending) |
-| table expiry | no row yet sweeps a saved table at another temperature (signoff/pending) |
 | crossings | not run for the lin bench (signoff/pending) |
+
+The lin bench recalibrates at its own temperature in every run. How long a table stays good
+when the temperature moves is the expiry bench's part, in doc/expiry.md.

@@ -1,0 +1,112 @@
+# rs_idac8 table expiry bench
+
+The block's calibration table is made at one temperature and then used at others. Unit mismatch
+in sky130 shrinks as the die warms, so each component's error drifts, and a table that picked
+the best assembly for every code at one temperature no longer does at another. The expiry bench
+measures how far the temperature may move before the calibrated |DNL| passes 0.5 LSB, and you
+use its result to decide when to recalibrate.
+
+## Recalibration
+
+Recalibrate the block whenever its temperature has moved by more than 25 C since the table was
+made. Within 25 C every table of the 120 samples below kept its largest |DNL| at 0.41 LSB or
+less. At 37.5 C, 11 of the 120 samples passed 0.5 LSB. The table_expiry row holds this figure
+at every sample.
+
+## The bench
+
+benches/expiry.sp holds the extracted block with IOUT at 0.6 V, the same supply and IREF source
+as the lin bench, and SEL lines driven from one swept source, Vstate. One dc sweep steps Vstate
+through 16 states at each of 11 temperatures. State 0 turns every component off and state k + 1
+turns on component k alone, so the sweep measures the 15 component currents at -40 C to 85 C in
+steps of 12.5 C. The post script `tclsh bin/rsdac expiry-figures -within 25` then calibrates at
+each temperature with the least-DNL criterion and 4 candidates, as the block's 8-bit table is
+made, and predicts the largest |DNL| of that table at every temperature from the components
+measured there. It writes the 11 x 11 matrix to expiry_matrix.txt in the run's folder, one row
+for each temperature where a table was made.
+
+The sweep sets the temperature itself, so the corner's own temperature takes no part in a run.
+Each run is one mismatch sample with the seed of the lin bench's sample of the same number.
+
+| figure | row | definition |
+|---|---|---|
+| dnl_within_lsb | table_expiry, at most 0.5 LSB | the largest \|DNL\| of any table used at most 25 C from where it was made |
+| hold_c | table_hold, printed | the largest change of temperature up to which every table of the sample keeps 0.5 LSB, or 125 C when none fails |
+| dnl_far_lsb | table_far, printed | the largest \|DNL\| of the table made at -40 C and used at 85 C, or the reverse |
+| dnl_fresh_lsb | none | the largest \|DNL\| of a table at its own temperature |
+
+DNL is taken over the central 95 % of codes with the end-point LSB, as on the lin bench.
+
+## Results
+
+The results come from `signoff sim signoff/rs_idac8.toml expiry --samples 40`, 40 samples at each
+of tt, ss and ff, on the design as committed with this guide. The table below was made from its
+run folders with `tclsh benches/expiry_table.tcl build/signoff/rs_idac8.sim.expiry/spec/expiry`.
+A sample counts in the last column when any of its tables passes 0.5 LSB at that change.
+
+| change of temperature | largest \|DNL\| | where, made and used | samples past 0.5 LSB |
+|---|---|---|---|
+| 0.0 C | 0.1593 LSB | ff sample 3, 47.5 C to 47.5 C | 0 of 120 |
+| 12.5 C | 0.2184 LSB | tt sample 36, -40.0 C to -27.5 C | 0 of 120 |
+| 25.0 C | 0.4091 LSB | tt sample 36, -15.0 C to -40.0 C | 0 of 120 |
+| 37.5 C | 0.5772 LSB | tt sample 36, -40.0 C to -2.5 C | 11 of 120 |
+| 50.0 C | 0.7364 LSB | tt sample 36, -40.0 C to 10.0 C | 13 of 120 |
+| 62.5 C | 0.8869 LSB | tt sample 36, -40.0 C to 22.5 C | 32 of 120 |
+| 75.0 C | 1.0308 LSB | tt sample 36, -40.0 C to 35.0 C | 53 of 120 |
+| 87.5 C | 1.1696 LSB | tt sample 36, -40.0 C to 47.5 C | 67 of 120 |
+| 100.0 C | 1.3041 LSB | tt sample 36, -40.0 C to 60.0 C | 80 of 120 |
+| 112.5 C | 1.4477 LSB | ss sample 39, 72.5 C to -40.0 C | 94 of 120 |
+| 125.0 C | 1.5906 LSB | tt sample 40, 85.0 C to -40.0 C | 104 of 120 |
+
+| row | limit | result |
+|---|---|---|
+| table_expiry | at most 0.5 LSB, every sample | met, 0.409 LSB at worst, tt sample 36 |
+| table_hold | printed | 25 C to 125 C, 25 C for 11 samples |
+| table_far | printed | 0.34 LSB to 1.59 LSB |
+
+The error grows almost linearly with the change. In tt sample 36 the 117-unit component is
+3.50 units low at -40 C and 2.82 units low at 85 C, and the 59-unit component 1.92 and 1.57
+units high. The worst step is from code 127, which takes every component but the 117-unit one,
+to code 128, which takes it, so that step carries the difference of the two drifts.
+
+## Cross-checks
+
+benches/expiry_check.tcl takes one run's folder, a temperature where the table is made and one
+where it is used. It calibrates as the post script does, writes operating points of the same
+extracted block at the same sample and the second temperature, with the SEL lines held by
+sources, and compares them with the sweep. You run it with
+
+    tclsh benches/expiry_check.tcl build/signoff/rs_idac8.sim.expiry/spec/expiry/tt_sample_36 -15 -40
+
+| sample | table | check | sweep and prediction | operating points |
+|---|---|---|---|---|
+| tt sample 36 | made at -15 C, used at -40 C | the 15 component currents | | within 0.0001 LSB |
+| tt sample 36 | made at -15 C, used at -40 C | \|DNL\| at codes 127 and 128 | 0.4091 LSB | 0.4091 LSB |
+| ss sample 28 | made at 85 C, used at -40 C | the 15 component currents | | within 0.0001 LSB |
+| ss sample 28 | made at 85 C, used at -40 C | \|DNL\| at codes 126 and 127 | 1.5013 LSB | 1.5013 LSB |
+
+The operating points are separate runs at a fixed temperature, so they also confirm that a
+temperature set by the sweep gives the same currents as one set by the deck.
+
+The components at -40 C and 85 C also match those that the lin bench measured by transient at the
+same samples, in the CI run of the same design. They agree within 0.0001 LSB at tt samples 1
+and 36 at both temperatures, and within 0.0060 LSB at ss sample 24 at -40 C, where the lin
+bench's settling leaves the 117-unit component slightly low. The two benches therefore draw the
+same mismatch for the same sample.
+
+## Run time
+
+Under the HSPICE compatibility that signoff sets, ngspice solves each point of a dc sweep as a
+fresh operating point from its junction guesses, and the direct Newton attempt failed at every
+point here before gmin stepping took over. The deck sets `option noopiter`, which skips that
+attempt. A 16-point sweep fell from 9.5 s to 3 s with the same currents to every digit written.
+
+A run then takes 27 s to 76 s, 43 s on average, while eight run at once on eight cores. The 120
+runs of the results above took 11 min 7 s with the extraction.
+
+## What is open
+
+| item | state |
+|---|---|
+| datasheet | the 25 C recalibration interval goes into the datasheet, which is not written yet (signoff/pending) |
+| crossings | the expiry bench runs at the three process corners only |
