@@ -46,81 +46,32 @@ set numbers [::rsdac::calibrate::assemblies $weights $bits $bits $::rsdac::expir
 set levels [::rsdac::lin::predicted $used_currents $numbers]
 set result [::rsdac::metrics::linearity $levels $bits $::rsdac::expiry::delta]
 set pair [dict get $result dnl_max_code]
-lassign [::rsdac::metrics::central $bits $::rsdac::expiry::delta] low high
 puts [format "expiry_check: table made at %s C, used at %s C: predicted |DNL| %.4f LSB at %d, %d" \
     $made $used [dict get $result dnl_max] $pair [expr {$pair + 1}]]
 
-# List the patterns: every component alone, then the pair and the ends
-set patterns [list off 0]
-for {set k 0} {$k < 15} {incr k} {
-    lappend patterns component$k [expr {1 << $k}]
-}
-foreach code [list $low $pair [expr {$pair + 1}] $high] {
-    lappend patterns code$code [lindex $numbers $code]
-}
+# List the patterns
+set patterns [::rsdac::lin::check_patterns $numbers $pair]
 
-# Write an operating point for each pattern at the second temperature
-set text [string range $deck 0 $cut]
-regsub -line {^\.temp \S+$} $text ".temp $used" text
-append text "Vdd vdd 0 {vdd}\nVvss vss 0 0\nVout iout 0 0.6\n"
-append text "Bref vdd iref I = 1u * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))\n"
-set selects {}
-for {set bit 14} {$bit >= 0} {incr bit -1} {
-    lappend selects sel$bit
-    append text "Vsel$bit sel$bit 0 0\n"
-}
-append text "Xdut vdd vss iref iout [join $selects] rs_idac8\n.control\n"
-foreach {name number} $patterns {
-    for {set bit 0} {$bit < 15} {incr bit} {
-        append text "alter Vsel$bit dc = [expr {($number >> $bit) & 1 ? {{vdd}} : 0}]\n"
-    }
-    append text "op\nlet $name = -i(vout)\nprint $name\n"
-}
-append text ".endc\n.end\n"
-set fh [open [file join $folder expiry_check.sp] w]
-puts -nonewline $fh $text
-close $fh
+# Solve them at the second temperature under the run's own start-up file
+set header [string range $deck 0 $cut]
+regsub -line {^\.temp \S+$} $header ".temp $used" header
+set home [expr {[llength $argv] == 4 ? [file normalize [lindex $argv 3]] : ""}]
 puts "expiry_check: running [expr {[llength $patterns] / 2}] operating points at $used C"
-
-# Run them under the run's own start-up file
-# signoff's runs read a .spiceinit from its spice folder as their home, and
-# the mismatch that ngspice draws depends on the settings there.
-set home [file join [file dirname [file dirname [file dirname $folder]]] spice]
-if {[llength $argv] == 4} {
-    set home [file normalize [lindex $argv 3]]
-}
-if {![file exists [file join $home .spiceinit]]} {
-    puts stderr "expiry_check: no .spiceinit in $home, so the run's settings are unknown"
+if {[catch {::rsdac::lin::operating_points $folder expiry_check $header $patterns $home} op]} {
+    puts stderr "expiry_check: $op"
     exit 1
-}
-set output [exec env HOME=$home sh -c "cd [list $folder] && ngspice -b expiry_check.sp 2>&1"]
-set op {}
-foreach line [split $output \n] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        dict set op $name $value
-    }
-}
-foreach {name number} $patterns {
-    if {![dict exists $op $name]} {
-        puts stderr "expiry_check: the operating point of $name printed nothing"
-        exit 1
-    }
 }
 
 # Compare the components, in LSB of the predicted end points
-set lsb [dict get $result lsb]
-set worst 0.0
-for {set k 0} {$k < 15} {incr k} {
-    set point [expr {[dict get $op component$k] - [dict get $op off]}]
-    set difference [expr {([lindex $used_currents $k] - $point) / $lsb}]
-    puts [format "expiry_check: component %2d: sweep %.6e A, operating point %.6e A, %+.4f LSB" \
-        $k [lindex $used_currents $k] $point $difference]
-    set worst [expr {max($worst, abs($difference))}]
+set compared [::rsdac::lin::compare_points $op $used_currents [dict get $result lsb] $pair]
+set k 0
+foreach current $used_currents point [dict get $compared points] difference [dict get $compared differences] {
+    puts [format "expiry_check: component %2d: sweep %.6e A, operating point %.6e A, %+.4f LSB" $k \
+        $current $point $difference]
+    incr k
 }
-puts [format "expiry_check: largest component difference %.4f LSB" $worst]
+puts [format "expiry_check: largest component difference %.4f LSB" [dict get $compared worst]]
 
 # Compare the DNL of the pair
-set op_lsb [expr {([dict get $op code$high] - [dict get $op code$low]) / ($high - $low)}]
-set op_dnl [expr {abs(([dict get $op code[expr {$pair + 1}]] - [dict get $op code$pair]) / $op_lsb - 1.0)}]
 puts [format "expiry_check: |DNL| at %d: predicted %.4f LSB, operating points %.4f LSB" $pair \
-    [dict get $result dnl_max] $op_dnl]
+    [dict get $result dnl_max] [dict get $compared dnl]]

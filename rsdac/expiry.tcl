@@ -25,50 +25,38 @@ namespace eval ::rsdac::expiry {
 # in order. Anything else is refused.
 proc ::rsdac::expiry::read_states {path} {
     variable states
-    if {![file isfile $path] || ![file readable $path]} {
-        ::rsdac::refuse "states $path are missing or unreadable"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set what "state file"
+    set rows [::rsdac::files::numeric_rows $path $what 4 \
+        "a state, a temperature, the state and a current"]
     set blocks {}
     set levels {}
     set number 0
-    foreach line [split [string trim $text] \n] {
+    foreach row $rows {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} {
-            ::rsdac::refuse "states $path line $number: expected a state, a temperature, the state and a current, found '$line'"
-        }
-        foreach word $words {
-            if {![regexp $::rsdac::files::number $word] || abs(double($word)) > 1e300} {
-                ::rsdac::refuse "states $path line $number: '$word' is not a finite number"
-            }
-        }
-        lassign $words state temperature repeated current
+        lassign $row state temperature repeated current
 
         # Check the state's place in its block
         set expected [expr {($number - 1) % $states}]
         if {abs($state - $expected) > 1e-6 || abs($repeated - $expected) > 1e-6} {
-            ::rsdac::refuse "states $path line $number: state $state where state $expected belongs"
+            ::rsdac::refuse "$what $path line $number: state [format %g $state] where state $expected belongs"
         }
         if {$expected == 0} {
             if {[llength $blocks] && $temperature <= [lindex $blocks end 0] + 1e-6} {
-                ::rsdac::refuse "states $path line $number: temperature $temperature does not rise"
+                ::rsdac::refuse "$what $path line $number: temperature [format %g $temperature] does not rise"
             }
-            lappend blocks [list [expr {double($temperature)}] {}]
+            lappend blocks [list $temperature {}]
             set levels {}
         } elseif {abs($temperature - [lindex $blocks end 0]) > 1e-6} {
-            ::rsdac::refuse "states $path line $number: temperature $temperature changes inside a block"
+            ::rsdac::refuse "$what $path line $number: temperature [format %g $temperature] changes inside a block"
         }
-        lappend levels [expr {double($current)}]
+        lappend levels $current
         lset blocks end 1 $levels
     }
     if {[llength $levels] != $states} {
-        ::rsdac::refuse "states $path end inside a block of $states states"
+        ::rsdac::refuse "$what $path ends inside a block of $states states"
     }
     if {[llength $blocks] < 2} {
-        ::rsdac::refuse "states $path hold [llength $blocks] temperature, and expiry needs two"
+        ::rsdac::refuse "$what $path holds [llength $blocks] temperature, and expiry needs two"
     }
     return $blocks
 }

@@ -31,6 +31,35 @@ proc ::rsdac::files::lines {path what} {
     return $result
 }
 
+# Read a file of numeric columns
+# Every line must hold count finite numbers. what names the file in a
+# refusal, and expected says what a line holds.
+proc ::rsdac::files::numeric_rows {path what count expected} {
+    variable number
+    if {![file isfile $path] || ![file readable $path]} {
+        ::rsdac::refuse "$what $path is missing or unreadable"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set rows {}
+    set index 0
+    foreach line [split [string trim $text] \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} {
+            ::rsdac::refuse "$what $path line $index: expected $expected, found '$line'"
+        }
+        foreach word $words {
+            if {![regexp $number $word] || abs(double($word)) > 1e300} {
+                ::rsdac::refuse "$what $path line $index: '$word' is not a finite number"
+            }
+        }
+        lappend rows [lmap word $words {expr {double($word)}}]
+    }
+    return $rows
+}
+
 # Split off the header
 # The header is the leading lines of the form 'key value' with a known key.
 proc ::rsdac::files::header {path lines keys} {

@@ -32,32 +32,17 @@ namespace eval ::rsdac::lin {
 # Each line holds a time and a value, and time must not fall. Anything else
 # is refused, so that a cut or garbled file never gives figures.
 proc ::rsdac::lin::read_wave {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        ::rsdac::refuse "waveform $path is missing or unreadable"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
     set times {}
     set values {}
     set number 0
-    foreach line [split [string trim $text] \n] {
+    foreach row [::rsdac::files::numeric_rows $path waveform 2 "a time and a value"] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            ::rsdac::refuse "waveform $path line $number: expected a time and a value, found '$line'"
-        }
-        foreach word $words {
-            if {![regexp $::rsdac::files::number $word] || abs(double($word)) > 1e300} {
-                ::rsdac::refuse "waveform $path line $number: '$word' is not a finite number"
-            }
-        }
-        lassign $words time value
+        lassign $row time value
         if {[llength $times] && $time < [lindex $times end]} {
             ::rsdac::refuse "waveform $path line $number: time $time falls"
         }
-        lappend times [expr {double($time)}]
-        lappend values [expr {double($value)}]
+        lappend times $time
+        lappend values $value
     }
     if {[llength $times] < 2} {
         ::rsdac::refuse "waveform $path holds fewer than two points"
@@ -429,4 +414,96 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
     # Sample phase 2
     set measured [sampled $wave [phase2_start] $codes]
     return [figures $currents [lrange $numbers 0 [expr {(1 << $bits) - 1}]] $measured]
+}
+
+# Solve the block at one operating point for each SEL pattern
+# header is a run's deck up to the bench, with the models, the sample and
+# the temperature. patterns alternates names and 15-bit SEL numbers. Gives
+# a dict of each name's output current.
+proc ::rsdac::lin::operating_points {folder name header patterns {home {}}} {
+    # Find the run's start-up file
+    # signoff's runs read a .spiceinit from its spice folder as their home,
+    # and the mismatch that ngspice draws depends on the settings there.
+    if {$home eq ""} {
+        set home [file join [file dirname [file dirname [file dirname $folder]]] spice]
+    }
+    if {![file exists [file join $home .spiceinit]]} {
+        ::rsdac::refuse "no .spiceinit in $home, so the run's settings are unknown"
+    }
+
+    # Write an operating point for each pattern, SEL held by sources
+    set text $header
+    append text "Vdd vdd 0 {vdd}\nVvss vss 0 0\nVout iout 0 0.6\n"
+    append text "Bref vdd iref I = 1u * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))\n"
+    set selects {}
+    for {set bit 14} {$bit >= 0} {incr bit -1} {
+        lappend selects sel$bit
+        append text "Vsel$bit sel$bit 0 0\n"
+    }
+    append text "Xdut vdd vss iref iout [join $selects] rs_idac8\n.control\n"
+    foreach {pattern number} $patterns {
+        for {set bit 0} {$bit < 15} {incr bit} {
+            append text "alter Vsel$bit dc = [expr {($number >> $bit) & 1 ? {{vdd}} : 0}]\n"
+        }
+        append text "op\nlet $pattern = -i(vout)\nprint $pattern\n"
+    }
+    append text ".endc\n.end\n"
+    ::rsdac::study::write_file [file join $folder $name.sp] $text
+
+    # Run them and read every current
+    if {[catch {exec env HOME=$home sh -c "cd [list $folder] && ngspice -b $name.sp 2>&1"} output]} {
+        ::rsdac::refuse "ngspice failed on $name.sp: [lindex [split $output \n] end]"
+    }
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> pattern value]} {
+            dict set result $pattern $value
+        }
+    }
+    foreach {pattern number} $patterns {
+        if {![dict exists $result $pattern]} {
+            ::rsdac::refuse "the operating point of $pattern printed nothing"
+        }
+    }
+    return $result
+}
+
+# List the patterns of a cross-check
+# Every component alone, then a pair of neighbouring codes and the two end
+# codes of the central range, with the assemblies of a table.
+proc ::rsdac::lin::check_patterns {numbers pair} {
+    variable bits
+    variable delta
+    lassign [::rsdac::metrics::central $bits $delta] low high
+    set patterns [list off 0]
+    for {set k 0} {$k < 15} {incr k} {
+        lappend patterns component$k [expr {1 << $k}]
+    }
+    foreach code [list $low $pair [expr {$pair + 1}] $high] {
+        lappend patterns code$code [lindex $numbers $code]
+    }
+    return $patterns
+}
+
+# Compare operating points with measured components
+# Gives the components that the points give, each one's difference in lsb,
+# the largest difference, and the |DNL| of the pair with the points' own
+# end-point LSB.
+proc ::rsdac::lin::compare_points {op currents lsb pair} {
+    variable bits
+    variable delta
+    lassign [::rsdac::metrics::central $bits $delta] low high
+    set points {}
+    set differences {}
+    set worst 0.0
+    for {set k 0} {$k < 15} {incr k} {
+        set point [expr {[dict get $op component$k] - [dict get $op off]}]
+        set difference [expr {([lindex $currents $k] - $point) / $lsb}]
+        lappend points $point
+        lappend differences $difference
+        set worst [expr {max($worst, abs($difference))}]
+    }
+    set op_lsb [expr {([dict get $op code$high] - [dict get $op code$low]) / ($high - $low)}]
+    set dnl [expr {abs(([dict get $op code[expr {$pair + 1}]] - [dict get $op code$pair]) / $op_lsb - 1.0)}]
+    return [dict create points $points differences $differences worst $worst dnl $dnl]
 }

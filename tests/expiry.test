@@ -128,7 +128,7 @@ set good [states_text {-40 85} [list [nominal_currents] [nominal_currents]]]
 
 test expiry-refuse-1 {missing states are refused} -body {
     lassign [list [catch {::rsdac::expiry::judge_run [fresh none.txt] 12.5} message] $message] failed message
-    list $failed [string match "*are missing or unreadable*" $message]
+    list $failed [string match "*is missing or unreadable*" $message]
 } -result {1 1}
 
 test expiry-refuse-2 {a line of three words is refused} -body {
@@ -159,12 +159,12 @@ test expiry-refuse-6 {a temperature that changes inside a block is refused} -bod
 
 test expiry-refuse-7 {states cut inside a block are refused} -body {
     lassign [refusal cut [join [lrange [split $good \n] 0 25] \n]] failed message
-    list $failed [string match "*end inside a block of 16 states*" $message]
+    list $failed [string match "*ends inside a block of 16 states*" $message]
 } -result {1 1}
 
 test expiry-refuse-8 {a single temperature is refused} -body {
     lassign [refusal single [states_text {27} [list [nominal_currents]]]] failed message
-    list $failed [string match "*hold 1 temperature, and expiry needs two*" $message]
+    list $failed [string match "*holds 1 temperature, and expiry needs two*" $message]
 } -result {1 1}
 
 test expiry-refuse-9 {a garbled change of temperature is refused} -body {
@@ -175,7 +175,7 @@ test expiry-refuse-9 {a garbled change of temperature is refused} -body {
 
 test expiry-refuse-10 {the command line fails without a folder} -body {
     lassign [run expiry-figures -within 12.5 -folder [fresh nofolder]] code output
-    list $code [string match "*are missing or unreadable*" $output]
+    list $code [string match "*is missing or unreadable*" $output]
 } -result {1 1}
 
 test expiry-refuse-11 {a matrix of the wrong size is refused} -body {

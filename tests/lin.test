@@ -324,4 +324,61 @@ test lin-check-3 {the cross-check refuses a deck of another bench} -body {
     list $code [string match "*holds no lin bench*" $output]
 } -result {1 1}
 
+# Give operating points that match the currents, with changes by pattern
+proc points_for {currents pair changes} {
+    lassign [::rsdac::metrics::central 8 0.95] low high
+    set op [dict create off 1e-10]
+    set k 0
+    foreach current $currents {
+        dict set op component$k [expr {1e-10 + $current}]
+        incr k
+    }
+    foreach code [list $low $pair [expr {$pair + 1}] $high] {
+        dict set op code$code [expr {1e-10 + $code * 1e-7}]
+    }
+    dict for {name change} $changes {
+        dict set op $name [expr {[dict get $op $name] + $change}]
+    }
+    return $op
+}
+
+foreach {name first second} {later 0.3 -0.4 earlier -0.4 0.3} {
+    test lin-points-$name "the largest component difference when it comes $name" -body {
+        set currents [sample_currents]
+        set op [points_for $currents 100 [dict create component2 [expr {$first * 1e-7}] \
+            component9 [expr {$second * 1e-7}]]]
+        set compared [::rsdac::lin::compare_points $op $currents 1e-7 100]
+        list [format %.4f [dict get $compared worst]] [format %.4f [lindex [dict get $compared differences] 2]]
+    } -result [list 0.4000 [format %.4f [expr {-$first}]]]
+}
+
+test lin-points-dnl {the pair's DNL from the points, by hand} -body {
+    set currents [sample_currents]
+    set op [points_for $currents 100 [dict create code101 0.25e-7]]
+    format %.4f [dict get [::rsdac::lin::compare_points $op $currents 1e-7 100] dnl]
+} -result 0.2500
+
+test lin-points-missing {points without the pair's codes fail} -body {
+    set currents [sample_currents]
+    set op [points_for $currents 100 {}]
+    dict unset op code101
+    catch {::rsdac::lin::compare_points $op $currents 1e-7 100}
+} -result 1
+
+test lin-points-patterns {the patterns name every component, the pair and the ends} -body {
+    set numbers {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend numbers $code
+    }
+    set patterns [::rsdac::lin::check_patterns $numbers 100]
+    list [llength $patterns] [lrange $patterns 0 3] [lrange $patterns end-7 end]
+} -result {40 {off 0 component0 1} {code6 6 code100 100 code101 101 code249 249}}
+
+test lin-points-home {operating points refuse a run without its start-up file} -body {
+    set folder [fresh nohome_points]
+    file mkdir $folder
+    list [catch {::rsdac::lin::operating_points $folder points "* deck\n" {off 0} $folder} message] \
+        [string match "*no .spiceinit*" $message]
+} -result {1 1}
+
 cleanupTests
