@@ -101,12 +101,13 @@ fresh operating point from its junction guesses, and the direct Newton attempt f
 point here before gmin stepping took over. The deck sets `option noopiter`, which skips that
 attempt. A 16-point sweep fell from 9.5 s to 3 s with the same currents to every digit written.
 
-A run then takes 27 s to 76 s, 43 s on average, while eight run at once on eight cores. The 120
-runs of the results above took 11 min 7 s with the extraction.
+A run then takes 27 s to 76 s from its deck to the end of its post script, 43 s on average,
+while eight run at once on eight cores. The 120 runs of the results above took 11 min 7 s,
+the extraction included.
 
 ## What is open
 
 | item | state |
 |---|---|
 | datasheet | the 25 C recalibration interval goes into the datasheet, which is not written yet (signoff/pending) |
-| crossings | the expiry bench runs at the three process corners only |
+| crossings | the expiry bench runs at the three process corners only, not at the crossings (signoff/pending) |
