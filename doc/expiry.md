@@ -35,7 +35,9 @@ Each run is one mismatch sample with the seed of the lin bench's sample of the s
 | dnl_far_lsb | table_far, printed | the largest \|DNL\| of the table made at -40 C and used at 85 C, or the reverse |
 | dnl_fresh_lsb | none | the largest \|DNL\| of a table at its own temperature |
 
-DNL is taken over the central 95 % of codes with the end-point LSB, as on the lin bench.
+DNL is taken over the central 95 % of codes with the end-point LSB, as on the lin bench. A
+code's level is predicted as the sum of its assembly's component currents, which the lin bench's
+superposition row holds within 0.0148 LSB of the swept levels at -40 C and 85 C.
 
 ## Results
 
