@@ -114,9 +114,9 @@ Second review
      - Fixed.
      - The expiry bench measures each sample's components from -40 C to 85 C, calibrates at
        every temperature and uses each table at every other. Its row table_expiry holds the
-       largest DNL within 25 C of calibration at 0.5 LSB on 120 samples, and the expiry
-       guide tells the user to recalibrate after a change of 25 C. At 125 C the worst table
-       reached 1.59 LSB.
+       largest DNL within 25 C of calibration at 0.5 LSB on 40 samples at tt, and 120
+       samples at tt, ss and ff held it too. The expiry guide tells the user to recalibrate
+       after a change of 25 C. At 125 C the worst table reached 1.59 LSB.
    * - VBC and the reference current depend on each other, so the bias can rest with VBC at
        0 V and no output current.
      - Fixed.

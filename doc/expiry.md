@@ -10,8 +10,8 @@ use its result to decide when to recalibrate.
 
 Recalibrate the block whenever its temperature has moved by more than 25 C since the table was
 made. Within 25 C every table of the 120 samples below kept its largest |DNL| at 0.41 LSB or
-less. At 37.5 C, 11 of the 120 samples passed 0.5 LSB. The table_expiry row holds this figure
-at every sample.
+less. At 37.5 C, 11 of the 120 samples passed 0.5 LSB. The table_expiry row holds the 25 C
+figure at every sign-off.
 
 ## The bench
 
@@ -26,7 +26,11 @@ measured there. It writes the 11 x 11 matrix to expiry_matrix.txt in the run's f
 for each temperature where a table was made.
 
 The sweep sets the temperature itself, so the corner's own temperature takes no part in a run.
-Each run is one mismatch sample with the seed of the lin bench's sample of the same number.
+Each run is one mismatch sample with the seed of the lin bench's sample of the same number. The
+sign-off runs the bench on 40 samples at tt only, since ss and ff would add about 10 minutes to a
+CI run that must end inside the hour. The results below cover all three corners. The 11 samples
+that hold only 25 C are samples 28, 36, 39 and 40 at each corner, except sample 36 at ss, and
+the worst figure of each row falls at tt.
 
 | figure | row | definition |
 |---|---|---|
@@ -112,4 +116,5 @@ the extraction included.
 | item | state |
 |---|---|
 | datasheet | the 25 C recalibration interval goes into the datasheet, which is not written yet (signoff/pending) |
-| crossings | the expiry bench runs at the three process corners only, not at the crossings (signoff/pending) |
+| corners | the sign-off runs the bench at tt only, and the results above at ss and ff come from `signoff sim` |
+| crossings | the expiry bench has not run at the crossings (signoff/pending) |
