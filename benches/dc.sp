@@ -13,8 +13,21 @@ Bref vdd iref I = 1u * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))
 Xdut vdd vss iref iout sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel rs_idac8
 Vout iout 0 0.6
 
+* Hold one event-driven node
+* With an event-driven instance in the circuit, ngspice solves each point of
+* a dc sweep from the one before. Without one, under the HSPICE
+* compatibility that signoff sets, every point starts afresh by gmin
+* stepping, which took 6.5 s of a 9 s run.
+Aidle idle idle_level
+.model idle_level d_pulldown
+
 .control
 * Find full scale and the total current at 0.6 V
+* The direct Newton attempt fails here before gmin stepping takes over, so
+* noopiter starts with gmin stepping. The sweep runs at a reltol of 1e-5,
+* since a point solved from its neighbour stops further from the exact
+* current than one solved afresh.
+option noopiter reltol=1e-5
 op
 let ifs_ua = -i(vout) * 1e6
 let itotal_ua = i(vvss) * 1e6

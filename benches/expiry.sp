@@ -31,17 +31,23 @@ Bsel0 sel0 0 V = (v(state) > 0.5 && v(state) < 1.5) ? {vdd} : 0
 * Report the temperature beside each point
 Btemp temperature 0 V = temper
 
+* Hold one event-driven node
+* With an event-driven instance in the circuit, ngspice solves each point of
+* a dc sweep from the one before and only the first point of each
+* temperature afresh. Without one, under the HSPICE compatibility that
+* signoff sets, all 176 points start afresh by gmin stepping.
+Aidle idle idle_level
+.model idle_level d_pulldown
+
 * The block
 Xdut vdd vss iref iout sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rs_idac8
 
 .control
-* Skip the direct Newton attempt at each point
-* Under the HSPICE compatibility that signoff sets, ngspice solves every
-* point of a dc sweep as a fresh operating point from its junction guesses.
-* The direct attempt failed at every point here before gmin stepping took
-* over, and skipping it cut a 16-point sweep from 9.5 s to 3 s with the
-* same currents to every digit written.
-option noopiter
+* Skip the direct Newton attempt at each fresh point
+* The direct attempt fails here before gmin stepping takes over. A point
+* solved from its neighbour stops up to 0.001 LSB from the exact current at
+* the default reltol of 1e-3, so the sweep runs at 1e-5.
+option noopiter reltol=1e-5
 
 * Sweep the states at each temperature
 * The outer sweep sets the temperature, so the corner's own temperature
