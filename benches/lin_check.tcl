@@ -23,7 +23,7 @@ if {$cut < 0} {
     exit 1
 }
 set result [::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]]
-lassign [::rsdac::lin::components [::rsdac::lin::read_wave [file join $folder lin_wave.txt]]] off currents
+lassign [::rsdac::lin::components [::rsdac::lin::read_states [file join $folder lin_states.txt]]] off currents
 lassign [::rsdac::lin::read_table [file join $folder lin_table.hex]] numbers
 lassign [::rsdac::metrics::central 8 0.95] low high
 set pair [dict get $result dnl_swept_code]

@@ -2,17 +2,18 @@
 
 namespace eval ::rsdac::lin {
     # Set the run's timing in seconds
-    # Each step of a sequence is held for one clock period and sampled at the
-    # clock edge that ends it. A code that follows a large step is named
-    # twice, so that it settles for two periods and only the second is
-    # sampled: the first code after a load edge, the phase 1 codes that switch
-    # a component of 15 units or more, and every phase 2 code, since even
-    # neighbouring codes may take assemblies far apart. At ss and -40 C one
-    # period left the 117-unit component 0.10 LSB low against an operating
-    # point, and a neighbour 0.018 LSB off.
-    variable hold 2e-6
-    variable start_codes 16
-    variable large_component 15
+    # Phase 2 holds each swept code for one hold and samples it at the end,
+    # where the clock steps the table to the next code. VBC recovers slowest
+    # at ss and -40 C, where a hold of 4 us left a swept code 0.0024 LSB off
+    # its settled level and 6 us leaves less than 0.0001 LSB.
+    variable hold 6e-6
+    variable load_start 10e-9
+    variable load_end 100e-9
+
+    # Refuse a kept sample that rings
+    # Successive points that alternate by more than this many LSB before a
+    # sample are a solver artefact, not the settled level.
+    variable ringing 0.005
 
     # Set the sweep rule
     variable pairs 6
@@ -20,11 +21,18 @@ namespace eval ::rsdac::lin {
     variable bits 8
     variable grouping un
 
+    # Count the states of phase 1
+    # State 0 has every component off, and state k + 1 turns on component k
+    # alone.
+    variable states 16
+
     # Name the run's files, which the code table module reads by these names
     variable table_file lin_table.hex
     variable sequence_file lin_sequence.hex
     variable stamp_file lin_table.stamp
     variable components_file lin_components.txt
+    variable states_file lin_states.txt
+    variable clock_file lin_clock.txt
     variable tenbit_prefix lin_table10
 }
 
@@ -71,99 +79,109 @@ proc ::rsdac::lin::at {wave time} {
     return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
 }
 
-# Give the current sunk at the end of each held code
-# The waveform is i(Vout), which is negative while the block sinks. Code k of
-# a phase starting at start is held from start + k hold to start + (k + 1)
-# hold.
-proc ::rsdac::lin::held {wave start count} {
-    variable hold
-    set result {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend result [expr {-[at $wave [expr {$start + ($k + 1) * $hold}]]}]
+# Refuse a sample taken on ringing
+# The last four points at or before the sample must not alternate by more
+# than the ringing limit at every step. lsb is in amperes.
+proc ::rsdac::lin::check_settled {wave time lsb} {
+    variable ringing
+    lassign $wave times values
+    set index [lsearch -real -sorted -bisect $times $time]
+    if {$index < 3} {
+        return
     }
-    return $result
+    set steps {}
+    for {set k [expr {$index - 2}]} {$k <= $index} {incr k} {
+        lappend steps [expr {([lindex $values $k] - [lindex $values $k-1]) / $lsb}]
+    }
+    lassign $steps first second third
+    if {$first * $second < 0 && $second * $third < 0
+            && min(abs($first), abs($second), abs($third)) > $ringing} {
+        ::rsdac::refuse [format "the waveform rings before the sample at %g s: its last points\
+            alternate by %.4f, %.4f and %.4f LSB" $time $first $second $third]
+    }
 }
 
-# Give the start-up sequence of phase 1
-# Code 0 holds every component off and code k component k - 1 alone.
-proc ::rsdac::lin::start_sequence {} {
-    variable start_codes
-    variable large_component
-    variable grouping
-    variable bits
-    set weights [::rsdac::weights::nominal $grouping $bits]
-    set sequence {0 0}
-    for {set k 1} {$k < $start_codes} {incr k} {
-        set switched [lindex $weights [expr {$k - 1}]]
-        if {$k > 1} {
-            set switched [expr {max($switched, [lindex $weights [expr {$k - 2}]])}]
-        }
-        if {$switched >= $large_component} {
-            lappend sequence $k
-        }
-        lappend sequence $k
-    }
-    return $sequence
-}
-
-# Give the settled current of each code of a sequence
+# Give the current sunk at the end of each swept code
+# The waveform is i(Vout), which is negative while the block sinks. Code k
+# of the sequence is held from k hold to (k + 1) hold and sampled there.
 # A code named twice keeps its later sample.
-proc ::rsdac::lin::sampled {wave start sequence} {
+proc ::rsdac::lin::sampled {wave sequence lsb} {
+    variable hold
     set result [dict create]
-    foreach code $sequence current [held $wave $start [llength $sequence]] {
-        dict set result $code $current
+    set index 0
+    foreach code $sequence {
+        set time [expr {($index + 1) * $hold}]
+        check_settled $wave $time $lsb
+        dict set result $code [expr {-[at $wave $time]}]
+        incr index
     }
     return $result
+}
+
+# Read the states that phase 1 wrote
+# wrdata writes the state as its scale before the current, so a line holds
+# the state and the current sunk, states 0 to 15 in order. Anything else is
+# refused.
+proc ::rsdac::lin::read_states {path} {
+    variable states
+    set what "state file"
+    set rows [::rsdac::files::numeric_rows $path $what 2 "a state and a current"]
+    set levels {}
+    set number 0
+    foreach row $rows {
+        incr number
+        lassign $row state current
+        set expected [expr {$number - 1}]
+        if {$expected >= $states} {
+            ::rsdac::refuse "$what $path holds more than $states states"
+        }
+        if {abs($state - $expected) > 1e-6} {
+            ::rsdac::refuse "$what $path line $number: state [format %g $state] where state $expected belongs"
+        }
+        lappend levels $current
+    }
+    if {[llength $levels] != $states} {
+        ::rsdac::refuse "$what $path holds [llength $levels] states, not $states"
+    }
+    return $levels
 }
 
 # Give the component currents of phase 1
-# A component's current is its code's current less code 0's, so the off
+# A component's current is its state's current less state 0's, so the off
 # switches' leakage cancels.
-proc ::rsdac::lin::components {wave} {
-    variable start_codes
-    set levels [sampled $wave 0.0 [start_sequence]]
-    set off [dict get $levels 0]
-    set currents {}
-    for {set k 1} {$k < $start_codes} {incr k} {
-        lappend currents [expr {[dict get $levels $k] - $off}]
-    }
-    return [list $off $currents]
+proc ::rsdac::lin::components {levels} {
+    set off [lindex $levels 0]
+    return [list $off [lmap level [lrange $levels 1 end] {expr {$level - $off}}]]
 }
 
-# Give the time at which phase 2 begins
-proc ::rsdac::lin::phase2_start {} {
+# Write the clock of phase 2
+# d_source reads a time and the states of CLK and LOAD a line. LOAD rises
+# once, and the clock rises at the end of every hold of the longest sweep.
+proc ::rsdac::lin::clock_text {} {
     variable hold
-    return [expr {[llength [start_sequence]] * $hold}]
-}
-
-# Name a sweep's codes in order, each twice
-proc ::rsdac::lin::sweep_sequence {codes} {
-    set sequence {}
-    foreach code $codes {
-        lappend sequence $code $code
+    variable load_start
+    variable load_end
+    variable pairs
+    set lines [list "0 0s 0s" "[format %.6g $load_start] 0s 1s" "[format %.6g $load_end] 0s 0s"]
+    for {set k 1} {$k < 2 + 2 * $pairs} {incr k} {
+        lappend lines "[format %.6g [expr {$k * $hold}]] 1s 0s" \
+            "[format %.6g [expr {($k + 0.5) * $hold}]] 0s 0s"
     }
-    return $sequence
+    return [join $lines \n]\n
 }
 
-# Write the phase 1 files
-# The start-up table enables component k - 1 alone at code k, and the
-# sequence steps through codes 0 to 15. Any stamp of an earlier run goes.
+# Start a run's folder
+# Any table, sequence or stamp of an earlier run goes, and the clock of
+# phase 2 is written before the first analysis, when d_source reads it.
 proc ::rsdac::lin::start_files {folder} {
     variable table_file
     variable sequence_file
     variable stamp_file
-    variable start_codes
-    file delete -force [file join $folder $stamp_file]
-    set words [list 0000]
-    for {set k 1} {$k < $start_codes} {incr k} {
-        lappend words [format %04x [expr {1 << ($k - 1)}]]
+    variable clock_file
+    foreach name [list $table_file $sequence_file $stamp_file] {
+        file delete -force [file join $folder $name]
     }
-    while {[llength $words] < $::rsdac::calibrate::rom_words} {
-        lappend words 0000
-    }
-    ::rsdac::study::write_file [file join $folder $table_file] [join $words \n]\n
-    set codes [lmap code [start_sequence] {format %04x $code}]
-    ::rsdac::study::write_file [file join $folder $sequence_file] [join $codes \n]\n
+    ::rsdac::study::write_file [file join $folder $clock_file] [clock_text]
 }
 
 # Give the levels that a table predicts from component currents
@@ -210,9 +228,9 @@ proc ::rsdac::lin::sweep_codes {levels count} {
 
 # Calibrate from phase 1 and write the phase 2 files
 # The old table and sequence go first, so that a failure leaves the module
-# no file to read and stops the run, rather than leave the start-up table in
-# place. ngspice ignores the exit code of its shell command.
-proc ::rsdac::lin::calibrate_run {wave_path folder criterion} {
+# no file to read and stops the run, rather than leave a table in place.
+# ngspice ignores the exit code of its shell command.
+proc ::rsdac::lin::calibrate_run {states_path folder criterion} {
     variable table_file
     variable sequence_file
     variable stamp_file
@@ -224,10 +242,10 @@ proc ::rsdac::lin::calibrate_run {wave_path folder criterion} {
     foreach name [list $table_file $sequence_file $stamp_file] {
         file delete -force [file join $folder $name]
     }
-    lassign [components [read_wave $wave_path]] off currents
+    lassign [components [read_states $states_path]] off currents
 
     # Write the component file and calibrate
-    set lines [list "# component currents of phase 1, code 0 at [format %.10g $off] A" \
+    set lines [list "# component currents of phase 1, state 0 at [format %.10g $off] A" \
         "bits $bits" "grouping $grouping"]
     foreach current $currents {
         lappend lines [format %.10g $current]
@@ -244,8 +262,7 @@ proc ::rsdac::lin::calibrate_run {wave_path folder criterion} {
 
     # Choose the sweep and write everything
     set codes [sweep_codes [predicted $currents $numbers] $pairs]
-    set sequence [sweep_sequence $codes]
-    ::rsdac::study::write_file [file join $folder $sequence_file] [join [lmap code $sequence {format %04x $code}] \n]\n
+    ::rsdac::study::write_file [file join $folder $sequence_file] [join [lmap code $codes {format %04x $code}] \n]\n
     ::rsdac::study::write_file [file join $folder $tenbit_prefix.hex] $rom10
     ::rsdac::study::write_file [file join $folder $stamp_file] $stamp
     ::rsdac::study::write_file [file join $folder $table_file] $rom
@@ -398,22 +415,38 @@ proc ::rsdac::lin::figures {currents numbers measured} {
 }
 
 # Judge a finished lin run
-# Reads the run's waveform, table, stamp and sequence in its folder, refuses
-# any that is missing, stale or garbled, and gives the figures.
+# Reads the run's states, waveform, table, stamp and sequence in its folder,
+# refuses any that is missing, stale or garbled, and gives the figures.
 proc ::rsdac::lin::judge_run {folder wave_path} {
     variable table_file
     variable sequence_file
     variable stamp_file
+    variable states_file
+    variable pairs
     variable bits
+    lassign [components [read_states [file join $folder $states_file]]] off currents
     set wave [read_wave $wave_path]
-    lassign [components $wave] off currents
     lassign [read_table [file join $folder $table_file]] numbers rom
     check_stamp [file join $folder $stamp_file] $rom $currents
+    set numbers [lrange $numbers 0 [expr {(1 << $bits) - 1}]]
     set codes [read_sequence [file join $folder $sequence_file]]
 
+    # Hold the sequence to the sweep rule
+    # The stamp binds the table to the components, and the rule binds the
+    # sequence to both, so a broken rule cannot leave dnl_cal on prediction
+    # alone.
+    set levels [predicted $currents $numbers]
+    set expected [sweep_codes $levels $pairs]
+    if {$codes ne $expected} {
+        ::rsdac::refuse "sequence [file join $folder $sequence_file] names codes\
+            [join $codes {, }], where the sweep rule gives [join $expected {, }]"
+    }
+
     # Sample phase 2
-    set measured [sampled $wave [phase2_start] $codes]
-    return [figures $currents [lrange $numbers 0 [expr {(1 << $bits) - 1}]] $measured]
+    lassign [::rsdac::metrics::central $bits $::rsdac::lin::delta] low high
+    set lsb [expr {([lindex $levels $high] - [lindex $levels $low]) / ($high - $low)}]
+    set measured [sampled $wave $codes $lsb]
+    return [figures $currents $numbers $measured]
 }
 
 # Solve the block at one operating point for each SEL pattern

@@ -11,8 +11,21 @@ proc sample_currents {} {
     return [dict get $components values]
 }
 
-# Write a waveform that holds each level for one period
-# Two points a period keep the level flat up to the edge where it is sampled.
+# Write the states of phase 1 as wrdata does
+# State 0 has every component off and state k + 1 component k alone.
+proc states_text {currents} {
+    set lines [list "0 [format %.12g $::off]"]
+    set state 1
+    foreach current $currents {
+        lappend lines "$state [format %.12g [expr {$::off + $current}]]"
+        incr state
+    }
+    return [join $lines \n]\n
+}
+
+# Write a waveform that holds each level for one hold
+# Two points a hold keep the level flat up to the edge where it is sampled,
+# and the last level runs on past its sample, as the deck's stop time does.
 proc wave_text {levels} {
     set lines [list "0 [format %.12g [expr {-[lindex $levels 0]}]]"]
     set index 0
@@ -22,44 +35,31 @@ proc wave_text {levels} {
             "[format %.12g [expr {($index + 1) * $::hold}]] $value"
         incr index
     }
+    lappend lines "[format %.12g [expr {($index + 0.5) * $::hold}]] $value"
     return [join $lines \n]\n
 }
 
-# Give the phase 1 levels, code 0 with every component off and code k with
-# component k - 1 alone, in the order of the start-up sequence
-proc phase1_levels {currents} {
-    set levels {}
-    foreach code [::rsdac::lin::start_sequence] {
-        set level $::off
-        if {$code > 0} {
-            set level [expr {$::off + [lindex $currents $code-1]}]
-        }
-        lappend levels $level
-    }
-    return $levels
-}
-
 # Run phase 1 in a folder and give the folder, sequence and predicted levels
-# The predicted level of a code is the sum of its components over code 0.
+# The predicted level of a code is the sum of its components over state 0.
 proc calibrated_run {name} {
     set folder [fresh $name]
     file mkdir $folder
     set currents [sample_currents]
-    set phase1 [file join $folder lin_phase1.txt]
-    set fh [open $phase1 w]
-    puts -nonewline $fh [wave_text [phase1_levels $currents]]
+    set states [file join $folder lin_states.txt]
+    set fh [open $states w]
+    puts -nonewline $fh [states_text $currents]
     close $fh
-    ::rsdac::lin::calibrate_run $phase1 $folder nearest
+    ::rsdac::lin::calibrate_run $states $folder nearest
     lassign [::rsdac::lin::read_table [file join $folder lin_table.hex]] numbers
     set levels [::rsdac::lin::predicted $currents [lrange $numbers 0 255]]
     set sequence [::rsdac::lin::read_sequence [file join $folder lin_sequence.hex]]
     return [list $folder $sequence $levels $currents]
 }
 
-# Write the whole run's waveform, with phase 2 levels changed by a dict of
-# code to extra current
+# Write phase 2's waveform, with levels changed by a dict of code to extra
+# current
 proc finish_run {folder sequence levels currents {extra {}}} {
-    set all [phase1_levels $currents]
+    set all {}
     foreach code $sequence {
         set level [expr {$::off + [lindex $levels $code]}]
         if {[dict exists $extra $code]} {
@@ -244,31 +244,155 @@ test lin-refuse-9 {a missing sequence is refused} -body {
     list $failed [string match "*lin_sequence.hex is missing*" $message]
 } -result {1 1}
 
-test lin-start-1 {the start-up table enables one component a code} -body {
+# Write a state file with its lines changed by a script on the list
+proc broken_states {name change} {
+    lassign [calibrated_run $name] folder sequence levels currents
+    finish_run $folder $sequence $levels $currents
+    set path [file join $folder lin_states.txt]
+    set fh [open $path r]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    set lines [apply [list {lines} $change] $lines]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    list [catch {::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]} message] $message
+}
+
+test lin-states-1 {a missing state file is refused} -body {
+    lassign [broken_run no_states {file delete [file join $folder lin_states.txt]}] failed message
+    list $failed [string match "*lin_states.txt is missing or unreadable*" $message]
+} -result {1 1}
+
+test lin-states-2 {a garbled state line is refused} -body {
+    lassign [broken_states garbled_states {lset lines 3 "3 garbled"; return $lines}] failed message
+    list $failed [string match "*lin_states.txt line 4: 'garbled' is not a finite number*" $message]
+} -result {1 1}
+
+test lin-states-3 {a state file cut before its last state is refused} -body {
+    lassign [broken_states cut_states {lrange $lines 0 end-1}] failed message
+    list $failed [string match "*lin_states.txt holds 15 states, not 16*" $message]
+} -result {1 1}
+
+test lin-states-4 {a state missing inside the sweep is refused} -body {
+    lassign [broken_states gap_states {lreplace $lines 7 7}] failed message
+    list $failed [string match "*lin_states.txt line 8: state 8 where state 7 belongs*" $message]
+} -result {1 1}
+
+test lin-states-5 {a state file with a state too many is refused} -body {
+    lassign [broken_states long_states {lappend lines "16 1e-6"}] failed message
+    list $failed [string match "*lin_states.txt holds more than 16 states*" $message]
+} -result {1 1}
+
+# Replace a finished run's sequence and give the refusal
+proc foreign_sequence {name change} {
+    lassign [calibrated_run $name] folder sequence levels currents
+    set codes [apply [list {sequence} $change] $sequence]
+    set fh [open [file join $folder lin_sequence.hex] w]
+    puts $fh [join [lmap code $codes {format %04x $code}] \n]
+    close $fh
+    finish_run $folder $codes $levels $currents
+    list [catch {::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]} message] $message
+}
+
+test lin-rule-1 {a sweep of the end codes alone is refused} -body {
+    lassign [foreign_sequence ends_only {list 6 249}] failed message
+    list $failed [string match "*lin_sequence.hex names codes 6, 249, where the sweep rule gives 6, *" $message]
+} -result {1 1}
+
+test lin-rule-2 {a sweep with a pair missing is refused} -body {
+    lassign [foreign_sequence pair_missing {
+        set code [lone_pair $sequence]
+        lsearch -all -inline -not -exact [lsearch -all -inline -not -exact $sequence $code] \
+            [expr {$code + 1}]
+    }] failed message
+    list $failed [string match "*where the sweep rule gives*" $message]
+} -result {1 1}
+
+test lin-rule-3 {a sweep of another sample's codes is refused} -body {
+    lassign [foreign_sequence foreign {list 6 40 41 100 101 160 161 200 201 220 221 240 241 249}] \
+        failed message
+    list $failed [string match "*names codes 6, 40, 41, *, where the sweep rule gives*" $message]
+} -result {1 1}
+
+# Write a run whose waveform rings before one sample
+# The last four points before the sample of the lone pair's first code
+# alternate by the given steps in LSB of the predicted end points.
+proc ringing_run {name steps} {
+    lassign [calibrated_run $name] folder sequence levels currents
+    finish_run $folder $sequence $levels $currents
+    set lsb [end_lsb $levels]
+    set index [lsearch $sequence [lone_pair $sequence]]
+    set time [expr {($index + 1) * $::hold}]
+    set level [expr {$::off + [lindex $levels [lindex $sequence $index]]}]
+    set path [file join $folder lin_wave.txt]
+    set fh [open $path r]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+
+    # Insert three points just before the sample, the value at the sample
+    # kept, so that each step alternates in sign
+    set values [list [expr {$level}]]
+    foreach step [lreverse $steps] {
+        set values [linsert $values 0 [expr {[lindex $values 0] - $step * $lsb}]]
+    }
+    set new {}
+    foreach line $lines {
+        lassign $line at value
+        if {abs($at - $time) < 1e-15} {
+            foreach value_before [lrange $values 0 end-1] offset {3 2 1} {
+                lappend new "[format %.12g [expr {$time - $offset * 1e-9}]] [format %.12g [expr {-$value_before}]]"
+            }
+        }
+        lappend new $line
+    }
+    set fh [open $path w]
+    puts $fh [join $new \n]
+    close $fh
+    list [catch {::rsdac::lin::judge_run $folder $path} message] $message
+}
+
+foreach {name steps expected} {
+    past {0.0051 -0.0051 0.0051} 1
+    under {0.0049 -0.0049 0.0049} 0
+    smallest-first {0.004 -0.006 0.006} 0
+    smallest-last {0.006 -0.006 0.004} 0
+} {
+    test lin-ringing-$name "a sample after points alternating by $steps LSB" -body {
+        lassign [ringing_run ringing_$name $steps] failed message
+        list $failed [expr {!$failed || [string match "*rings before the sample at*" $message]}]
+    } -result [list $expected 1]
+}
+
+test lin-start-1 {the clock steps the table at the end of every hold} -body {
     set folder [fresh start]
     file mkdir $folder
+    foreach name {lin_table.hex lin_sequence.hex lin_table.stamp} {
+        set fh [open [file join $folder $name] w]
+        puts $fh stale
+        close $fh
+    }
     ::rsdac::lin::start_files $folder
-    lassign [::rsdac::lin::read_table [file join $folder lin_table.hex]] numbers
-    set fh [open [file join $folder lin_sequence.hex] r]
-    set sequence [split [string trim [read $fh]] \n]
+    set fh [open [file join $folder lin_clock.txt] r]
+    set lines [split [string trim [read $fh]] \n]
     close $fh
-    list [lrange $numbers 0 3] [lindex $numbers 15] [lindex $numbers 16] [llength $sequence] \
-        [lrange $sequence 0 2]
-} -result {{0 1 2 4} 16384 0 22 {0000 0000 0001}}
-
-test lin-sequence-1 {a sweep names each code twice} -body {
-    ::rsdac::lin::sweep_sequence {6 44 45 249}
-} -result {6 6 44 44 45 45 249 249}
+    set rises [lmap line $lines {expr {[lindex $line 1] eq "1s" ? [lindex $line 0] : [continue]}}]
+    set loads [lmap line $lines {expr {[lindex $line 2] eq "1s" ? [lindex $line 0] : [continue]}}]
+    list [llength $rises] [expr {abs([lindex $rises 0] - $hold) < 1e-12}] \
+        [expr {abs([lindex $rises end] - 13 * $hold) < 1e-12}] [llength $loads] \
+        [expr {[lindex $loads 0] < 0.1 * $hold}] \
+        [llength [glob -nocomplain -directory $folder lin_table.hex lin_sequence.hex lin_table.stamp]]
+} -result {13 1 1 1 1 0}
 
 test lin-calibrate-1 {a failed calibration leaves no table behind} -body {
     set folder [fresh failed_calibration]
     file mkdir $folder
     ::rsdac::lin::start_files $folder
-    set phase1 [file join $folder lin_phase1.txt]
-    set fh [open $phase1 w]
-    puts $fh "0 0\n1e-6 garbled"
+    set states [file join $folder lin_states.txt]
+    set fh [open $states w]
+    puts $fh "0 0\n1 garbled"
     close $fh
-    list [catch {::rsdac::lin::calibrate_run $phase1 $folder nearest}] \
+    list [catch {::rsdac::lin::calibrate_run $states $folder nearest}] \
         [file exists [file join $folder lin_table.hex]] [file exists [file join $folder lin_sequence.hex]]
 } -result {1 0 0}
 
@@ -278,21 +402,20 @@ proc deck_value {text} {
     expr {$number * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9} $suffix]}
 }
 
-test lin-deck-1 {the deck's clock, stop and run length fit the sampling times} -body {
+test lin-deck-1 {the deck's files, method and stop time fit the sampling times} -body {
     set fh [open [file join $root benches lin.sp] r]
     set deck [read $fh]
     close $fh
-    regexp -line {^Vclk clk 0 PULSE\(0 \{vdd\} (\S+) \S+ \S+ \S+ (\S+)\)$} $deck -> delay period
-    regexp -line {^stop when time > (\S+)$} $deck -> stop
     regexp -line {^tran \S+ (\S+)} $deck -> stop_time
-    regexp -line {^Vload load 0 PWL\(.* (\S+) \{vdd\} \S+ \{vdd\} \S+ 0\)$} $deck -> load
-    set phase1_end [::rsdac::lin::phase2_start]
-    set longest [expr {2 * (2 + 2 * $::rsdac::lin::pairs)}]
-    list [expr {abs([deck_value $period] - $hold) < 1e-12}] \
-        [expr {abs([deck_value $delay] - $hold) < 1e-12}] \
-        [expr {[deck_value $stop] > $phase1_end && [deck_value $stop] < [deck_value $load]}] \
-        [expr {[deck_value $load] < $phase1_end + 0.1 * $hold}] \
-        [expr {[deck_value $stop_time] > $phase1_end + $longest * $hold}]
+    regexp -line {input_file = "(\S+)"} $deck -> clock
+    regexp -line {^wrdata (\S+) level$} $deck -> states
+    regexp -line {^shell .* lin-calibrate -states (\S+) } $deck -> calibrated
+    set longest [expr {2 + 2 * $::rsdac::lin::pairs}]
+    list [expr {[deck_value $stop_time] > $longest * $hold}] \
+        [expr {$clock eq $::rsdac::lin::clock_file}] \
+        [expr {$states eq $::rsdac::lin::states_file && $calibrated eq $states}] \
+        [regexp -line {^option method=gear$} $deck] \
+        [regexp -line {^dc Vstate 0 15 1$} $deck]
 } -result {1 1 1 1 1}
 
 # Refuse what the operating-point cross-check cannot use
