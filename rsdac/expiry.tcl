@@ -9,6 +9,11 @@ namespace eval ::rsdac::expiry {
     # alone.
     variable states 16
 
+    # Set the bench's sweep of temperature in C
+    variable coldest -40.0
+    variable hottest 85.0
+    variable step 12.5
+
     # Calibrate as the block does
     variable bits 8
     variable grouping un
@@ -160,13 +165,52 @@ proc ::rsdac::expiry::summary {temperatures rows within} {
         span_c $span]
 }
 
+# Give the temperatures of the bench's sweep
+proc ::rsdac::expiry::sweep {} {
+    variable coldest
+    variable hottest
+    variable step
+    set result {}
+    for {set k 0} {$coldest + $k * $step <= $hottest + 1e-6} {incr k} {
+        lappend result [expr {$coldest + $k * $step}]
+    }
+    return $result
+}
+
+# Hold a run's temperatures to the sweep
+# A nested sweep that fails at one temperature leaves the whole blocks before
+# it, so a short file must be refused, not judged on what it holds.
+proc ::rsdac::expiry::check_sweep {path temperatures expected} {
+    foreach temperature $expected {
+        set found 0
+        foreach held $temperatures {
+            if {abs($held - $temperature) < 1e-6} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            ::rsdac::refuse [format "state file %s holds no block at %g C; the sweep runs\
+                from %g C to %g C in %d temperatures" $path $temperature [lindex $expected 0] \
+                [lindex $expected end] [llength $expected]]
+        }
+    }
+    if {[llength $temperatures] != [llength $expected]} {
+        ::rsdac::refuse [format "state file %s holds %d temperatures, where the sweep has %d" \
+            $path [llength $temperatures] [llength $expected]]
+    }
+}
+
 # Judge a finished expiry run
-proc ::rsdac::expiry::judge_run {path within} {
+# expected lists the temperatures that the run must hold, or is empty.
+proc ::rsdac::expiry::judge_run {path within {expected {}}} {
     if {![string is double -strict $within] || $within < 0} {
         ::rsdac::refuse "-within must be a change of temperature of at least 0, not '$within'"
     }
     set blocks [read_states $path]
     set temperatures [lmap block $blocks {lindex $block 0}]
+    if {[llength $expected]} {
+        check_sweep $path $temperatures $expected
+    }
     set rows [matrix $blocks]
     return [list [summary $temperatures $rows $within] $temperatures $rows]
 }

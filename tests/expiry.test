@@ -51,20 +51,73 @@ test expiry-1 {a nominal table used where the 117-unit component has moved, by h
         [expr {abs([lindex $rows 0 2] - [hand_dnl 0.006]) < 1e-9}]
 } -result {{-40.0 22.5 85.0} 0.000000 1 1}
 
+# Give the components at each temperature of the bench's sweep
+# The 117-unit component moves linearly from the coldest to the hottest.
+proc sweep_sets {error} {
+    set sets {}
+    set temperatures [::rsdac::expiry::sweep]
+    set count [llength $temperatures]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend sets [nominal_currents [expr {$error * $k / ($count - 1.0)}]]
+    }
+    return [list $temperatures $sets]
+}
+
 test expiry-2 {the command line prints the figures and writes the matrix} -body {
     set folder [fresh command]
     file mkdir $folder
     set fh [open [file join $folder expiry_states.txt] w]
-    puts -nonewline $fh [states_text {-40 85} [list [nominal_currents] [nominal_currents 0.006]]]
+    puts -nonewline $fh [states_text {*}[sweep_sets 0.006]]
     close $fh
     lassign [run expiry-figures -folder $folder -within 0] code output
     set printed [figures $output]
     set fh [open [file join $folder expiry_matrix.txt] r]
     set matrix [split [string trim [read $fh]] \n]
     close $fh
-    list $code [dict get $printed span_c] [lindex $matrix 2] \
+    list $code [dict get $printed span_c] [llength $matrix] [lindex [lindex $matrix 2] end] \
         [expr {[dict get $printed dnl_far_lsb] >= [hand_dnl 0.006] - 1e-6}]
-} -result [list 0 125 [format "-40.0 0.000000 %.6f" [hand_dnl 0.006]] 1]
+} -result [list 0 125 13 [format %.6f [hand_dnl 0.006]] 1]
+
+# Run the command line on the sweep's states with lines changed by a script
+proc sweep_refusal {name change} {
+    set folder [fresh $name]
+    file mkdir $folder
+    set lines [split [string trimright [states_text {*}[sweep_sets 0.006]] \n] \n]
+    set lines [apply [list {lines} $change] $lines]
+    set fh [open [file join $folder expiry_states.txt] w]
+    puts $fh [join $lines \n]
+    close $fh
+    run expiry-figures -folder $folder -within 25
+}
+
+test expiry-sweep-1 {a sweep cut at a block boundary is refused} -body {
+    lassign [sweep_refusal cut_block {lrange $lines 0 [expr {4 * 16 - 1}]}] code output
+    list $code [string match "*expiry_states.txt holds no block at 10 C; the sweep runs from -40 C to 85 C in 11 temperatures*" $output]
+} -result {1 1}
+
+test expiry-sweep-2 {a sweep with a temperature missing inside is refused} -body {
+    lassign [sweep_refusal gap {lreplace $lines [expr {5 * 16}] [expr {6 * 16 - 1}]}] code output
+    list $code [string match "*expiry_states.txt holds no block at 22.5 C*" $output]
+} -result {1 1}
+
+test expiry-sweep-3 {a sweep with a state missing is refused} -body {
+    lassign [sweep_refusal state_gap {lreplace $lines [expr {3 * 16 + 9}] [expr {3 * 16 + 9}]}] code output
+    list $code [string match "*expiry_states.txt line 58: state 10 where state 9 belongs*" $output]
+} -result {1 1}
+
+test expiry-sweep-4 {a sweep with a temperature too many is refused} -body {
+    lassign [sweep_refusal extra {
+        concat $lines [lmap line [lrange $lines end-15 end] {
+            lreplace $line 1 1 97.5
+        }]
+    }] code output
+    list $code [string match "*expiry_states.txt holds 12 temperatures, where the sweep has 11*" $output]
+} -result {1 1}
+
+test expiry-sweep-5 {the bench's sweep runs from -40 C to 85 C in steps of 12.5 C} -body {
+    set temperatures [::rsdac::expiry::sweep]
+    list [llength $temperatures] [lindex $temperatures 0] [lindex $temperatures 1] [lindex $temperatures end]
+} -result {11 -40.0 -27.5 85.0}
 
 # Summarise crafted matrices over four temperatures 12.5 C apart
 set grid {0.0 12.5 25.0 37.5}
