@@ -204,6 +204,19 @@ test read-magnitude-2 {a value of exactly 1e300 is read} -body {
     catch {::rsdac::files::components $path}
 } -result 0
 
+# Read the numeric columns of a bench's output
+test read-rows-magnitude-1 {a column value of -1e301 is refused as not finite} -body {
+    set path [scratch_file rows_huge_negative.txt "0 1\n1 -1e301\n"]
+    list [catch {::rsdac::files::numeric_rows $path waveform 2 "a time and a value"} message] \
+        [string match "*line 2: '-1e301' is not a finite number*" $message]
+} -result {1 1}
+
+test read-rows-magnitude-2 {a column value of exactly -1e300 is read} -body {
+    set path [scratch_file rows_huge.txt "0 1\n1 -1e300\n"]
+    set rows [::rsdac::files::numeric_rows $path waveform 2 "a time and a value"]
+    lmap row $rows {lmap value $row {format %g $value}}
+} -result {{0 1} {1 -1e+300}}
+
 # Check each refused component file
 foreach {name file pattern} {
     missing   components_absent.txt       "*missing or unreadable*"
@@ -242,6 +255,13 @@ test refuse-assignment-3 {a delta of zero is refused} -body {
     lassign [run metrics -components [components delta.txt 2 bw {1 2}] \
         -assignment [binary_assignment delta_binary.txt 2] -delta 0] code output
     list $code [string match "*delta must be above 0*" $output]
+} -result {1 1}
+
+test refuse-assignment-6 {a resolution that is no whole number is refused} -body {
+    set path [scratch_file half_resolution.txt "bits 2\ngrouping bw\nresolution 2.5\n0 00\n1 10\n2 01\n3 11\n"]
+    lassign [run metrics -components [components half_resolution_components.txt 2 bw {1 2}] \
+        -assignment $path] code output
+    list $code [string match "*resolution must be a whole number from 2 to 10, not '2.5'*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -244,6 +244,51 @@ test lin-refuse-9 {a missing sequence is refused} -body {
     list $failed [string match "*lin_sequence.hex is missing*" $message]
 } -result {1 1}
 
+# Readers on small files
+# These call the waveform, stamp and sequence readers alone, so they hold
+# whichever steps call the readers.
+test lin-wave-two {a waveform of two points is read} -body {
+    set wave [::rsdac::lin::read_wave [scratch_file wave_two.txt "0 -1e-7\n1e-6 -2e-7\n"]]
+    lmap list $wave {lmap value $list {format %g $value}}
+} -result {{0 1e-06} {-1e-07 -2e-07}}
+
+test lin-wave-one {a waveform of one point is refused} -body {
+    list [catch {::rsdac::lin::read_wave [scratch_file wave_one.txt "0 -1e-7\n"]} message] \
+        [string match "*holds fewer than two points*" $message]
+} -result {1 1}
+
+# Check a one-word table's stamp, which records 1e-7 and 2e-7 A, against
+# the run's own currents
+proc small_stamp {name measured} {
+    set rom 0000\n
+    set components [dict create bits 2 grouping bw values {1e-7 2e-7}]
+    set path [scratch_file $name [::rsdac::calibrate::stamp components.txt $components 2 $rom]]
+    list [catch {::rsdac::lin::check_stamp $path $rom $measured} message] $message
+}
+
+test lin-stamp-equal {a stamp of the run's own currents is taken} -body {
+    small_stamp stamp_equal.txt {1e-7 2e-7}
+} -result {0 {}}
+
+foreach {name measured} {below 2.1e-7 above 1.9e-7} {
+    test lin-stamp-$name "a stamp current $name the run's is refused" -body {
+        lassign [small_stamp stamp_$name.txt [list 1e-7 $measured]] failed message
+        list $failed [string match "*stamp current 1 is 2e-7 A, but this run measured $measured A*" $message]
+    } -result {1 1}
+}
+
+test lin-sequence-read {a sequence up to the ROM's last code is read} -body {
+    ::rsdac::lin::read_sequence [scratch_file sequence_read.hex "0000\n0006\n03ff\n"]
+} -result {0 6 1023}
+
+foreach {name word} {short 12 past 0400} {
+    test lin-sequence-$name "a sequence word '$word' is refused" -body {
+        set path [scratch_file sequence_$name.hex "0006\n$word\n0007\n"]
+        list [catch {::rsdac::lin::read_sequence $path} message] \
+            [string match "*holds '$word', which is no code*" $message]
+    } -result {1 1}
+}
+
 test lin-start-1 {the start-up table enables one component a code} -body {
     set folder [fresh start]
     file mkdir $folder

@@ -101,6 +101,31 @@ test place-6 {the placement is the same every time} -body {
     expr {[::rsdac::place::block $params] eq [::rsdac::place::block $params]}
 } -result 1
 
+# Give the lines of a placement map without its comments
+proc map_lines {path} {
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    lmap line $lines {expr {[string index $line 0] eq "#" ? [continue] : $line}}
+}
+
+# The deal's tie rules decide where each component lands, and the case holds
+# their result slot by slot. The first five differing slots are shown.
+test place-7 {the block's placement equals the committed case in every slot} -body {
+    set map [fresh placement.dat]
+    lassign [run place -map $map] code
+    set found [map_lines $map]
+    set expected [map_lines [file join $cases placement_rs_idac8.dat]]
+    set differ [lmap have $found want $expected {
+        expr {$have eq $want ? [continue] : "$have, not $want"}
+    }]
+    list $code [llength $found] [lrange $differ 0 4]
+} -result {0 288 {}}
+
+test tally-1 {a new tally holds each row and column of the core once} -body {
+    ::rsdac::place::tally_new 3 2
+} -result {cells 0 square 0.0 row {0 0 1 0} column {0 0 1 0 2 0}}
+
 test worst-1 {the largest offset is found when it comes last} -body {
     ::rsdac::place::worst [list [dict create name a dx 0.2 dy 0.1] \
         [dict create name b dx -0.1 dy 0.3] [dict create name c dx 0.05 dy -0.45]]

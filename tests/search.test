@@ -103,6 +103,19 @@ test search-7 {the command writes an assignment that metrics reads} -body {
     list $code $metrics_code [dict exists [figures $output] dnl_max_lsb]
 } -result {0 0 1}
 
+test search-8 {the search takes a resolution of exactly N0 + 8} -body {
+    llength [::rsdac::search::assign {1 2} 2 10 exact]
+} -result 1024
+
+# Weights 1 and 2, targets 3 and then 0.9: the second search starts from the
+# first answer, whose sum of 3 lies above its target, and must still reach
+# the single 1, number 1. With rising targets an answer whose sum lies above
+# the next target is still that target's nearest, so only a falling target
+# tests this start.
+test search-9 {a target below the previous answer's sum still takes its nearest} -body {
+    ::rsdac::search::exact {1 2} {3 0.9}
+} -result {3 1}
+
 # With currents a = 0.98, b and c = 1.3 of the 2-bit HS set (three components
 # of weight 1), code 1 takes the single component nearest the mean unit
 # m = (2.28 + b) / 3. Its distances are (b - 0.66) / 3 for a and

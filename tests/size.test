@@ -116,6 +116,11 @@ test read-zero {a zero spread in the data is refused} -body {
     list [catch {::rsdac::size::read $path} message] [string match "*must be above zero*" $message]
 } -result {1 1}
 
+test read-zero-width {a zero width in the data is refused} -body {
+    set path [pelgrom_data zero_width.dat {{27 0 1.0 10 20} {27 0.42 4.0 6.7 16}}]
+    list [catch {::rsdac::size::read $path} message] [string match "*must be above zero*" $message]
+} -result {1 1}
+
 test choose-target-1 {a target of exactly 1 is refused} -body {
     set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data whole.dat [ideal_rows 27 0.005 $sizes]]] 27]
     list [catch {::rsdac::size::choose $fit 1 0.42 2.0} message] \
