@@ -218,3 +218,45 @@ was a fault in the product.
 | size.tcl 247 | `< 1e-9` became `<= 1e-9` | equivalent, as for line 172 |
 | files.tcl 75 | the magnitude bound lost its abs | caught by read-magnitude-1, a value of -1e301 |
 | files.tcl 75 | `>` became `>=` | caught by read-magnitude-2, a value of exactly 1e300 |
+
+A second draw of 36 single-line mutants (seed 20261223), over metrics, search, calibrate, weights,
+files, size, lin, expiry, place, ring, netlist, sample and pelgrom, was run against `tclsh
+tests/all.tcl`, and the tests passed on 11 of them. Their lines are those of commit c863355. Each
+was then applied to a copy of the tree and run against the test file named below, which fails on
+it and passes on the product. One cannot change a result, for the reason given. None of the rows
+was a fault in the product.
+
+| file and line at c863355 | change | what became of it |
+|---|---|---|
+| files.tcl 54 | the column reader's magnitude bound lost its abs | caught by read-rows-magnitude-1, a value of -1e301 |
+| files.tcl 137 | `\|\|` became `&&` in the resolution check | caught by refuse-assignment-6, a resolution of 2.5 |
+| lin.tcl 47 | `< 2` became `<= 2` in the waveform reader | caught by lin-wave-two, a waveform of two points |
+| lin.tcl 300 | the stamp check's difference lost its abs | caught by lin-stamp-below, a recorded current below the measured one |
+| lin.tcl 320 | `\|\|` became `&&` in the sequence reader | caught by lin-sequence-short and lin-sequence-past, the words 12 and 0400 |
+| expiry.tcl 151 | the hold loop's change of temperature lost its abs | equivalent, as explained below |
+| search.tcl 139 | the exact search's first bound lost its abs | caught by search-9, a target of 0.9 after one of 3 |
+| search.tcl 424 | `> $bits + 8` became `>=` | caught by search-8, a resolution of exactly N0 + 8 |
+| size.tcl 43 | the width check `<= 0` became `< 0` | caught by read-zero-width |
+| place.tcl 229 | the deal's `<` became `<=`, so a tie goes to the last component | caught by place-7, which holds every slot of the block against a committed map |
+| place.tcl 92 | the tally's `< $rows` became `<=` | caught by tally-1, a new tally with one row too many |
+
+The hold loop of expiry.tcl visits every pair of temperatures in both orders. The two differences
+of a pair are exact negatives of each other in floating point, so the positive one equals the
+product's abs. A change of zero or less never exceeds the hold, which starts at 0, so the largest
+change below the first breaking one comes out the same. A garbled temperature raises its error
+first on line 128, which forms the same differences.
+
+The exact search's first bound can only matter when the previous code's answer lies above the next
+target. With rising targets that answer is still the next target's nearest, so search-9 gives the
+search a falling target, which the exact mode accepts.
+
+Ties in the deal occur from its first step, where every component with pairs to place stands at
+rank 0.5, and recur between components of equal share, such as the three of weight 2. On the
+mutant 76 of the 288 slots change, yet every centroid stays within half a pitch, so only the whole
+placement catches it. The committed map, tests/cases/placement_rs_idac8.dat, was written by `rsdac
+place -map` at commit c863355. When you change the placement on purpose, you write it again with
+that command and keep its three header lines.
+
+The extra tally row of place.tcl 92 is never read by the placement, which passes only rows of the
+core to the tally, so the block's placement is the same on that mutant. Only the tally itself
+shows the change.
