@@ -409,7 +409,6 @@ foreach {name word} {short 12 past 0400} {
     } -result {1 1}
 }
 
-
 test lin-start-1 {the clock steps the table at the end of every hold} -body {
     set folder [fresh start]
     file mkdir $folder
