@@ -33,7 +33,6 @@ namespace eval ::rsdac::lin {
     variable components_file lin_components.txt
     variable states_file lin_states.txt
     variable clock_file lin_clock.txt
-    variable tenbit_prefix lin_table10
 }
 
 # Read a waveform written by ngspice's wrdata
@@ -235,7 +234,6 @@ proc ::rsdac::lin::calibrate_run {states_path folder criterion} {
     variable sequence_file
     variable stamp_file
     variable components_file
-    variable tenbit_prefix
     variable pairs
     variable bits
     variable grouping
@@ -257,13 +255,10 @@ proc ::rsdac::lin::calibrate_run {states_path folder criterion} {
     set numbers [::rsdac::calibrate::assemblies $weights $bits $bits $criterion 4]
     set rom [::rsdac::calibrate::rom $components $bits $numbers]
     set stamp [::rsdac::calibrate::stamp $path $components $bits $rom $criterion 4]
-    set tenbit [::rsdac::search::assign $weights $bits [expr {$bits + 2}] exact]
-    set rom10 [::rsdac::calibrate::rom $components [expr {$bits + 2}] $tenbit]
 
     # Choose the sweep and write everything
     set codes [sweep_codes [predicted $currents $numbers] $pairs]
     ::rsdac::study::write_file [file join $folder $sequence_file] [join [lmap code $codes {format %04x $code}] \n]\n
-    ::rsdac::study::write_file [file join $folder $tenbit_prefix.hex] $rom10
     ::rsdac::study::write_file [file join $folder $stamp_file] $stamp
     ::rsdac::study::write_file [file join $folder $table_file] $rom
     return [list $codes $currents]
