@@ -38,9 +38,14 @@ namespace eval ::layout::rule {
     variable mcon_enclosure 0.03
     variable metal1_space 0.14
     variable via1 0.26
+    variable via1_pitch 0.32
     variable via1_overlap 0.03
     variable via2 0.28
+    variable via2_pitch 0.40
     variable via2_overlap 0.045
+    variable via3 0.32
+    variable via3_pitch 0.40
+    variable metal4_overlap 0.065
     variable metal3_overlap 0.025
     variable metal3_edge 0.15
     variable well_overlap 0.18
@@ -267,22 +272,43 @@ proc ::layout::gate_contact {rectangle side gap mcon} {
     return [poly_contact $x $y $mcon]
 }
 
+# Give the size of a via that holds a number of cuts in a line
+# Magic cuts a contact into as many squares as fit, so the contact grows by
+# one cut pitch for each cut beyond the first.
+proc ::layout::via_length {size pitch count} {
+    return [expr {$size + ($count - 1) * $pitch}]
+}
+
 # Draw a via1 with its met1 and met2 pads
-proc ::layout::via1 {x y} {
-    set size $rule::via1
-    set pad [list [expr {$x - $rule::via1_overlap}] $y [expr {$x + $size + $rule::via1_overlap}] [expr {$y + $size}]]
+# x and y are the lower left corner of the first cut's contact. Columns and
+# rows give the cuts across and up.
+proc ::layout::via1 {x y {columns 1} {rows 1}} {
+    set width [via_length $rule::via1 $rule::via1_pitch $columns]
+    set height [via_length $rule::via1 $rule::via1_pitch $rows]
+    set pad [list [expr {$x - $rule::via1_overlap}] $y [expr {$x + $width + $rule::via1_overlap}] [expr {$y + $height}]]
     rect metal1 {*}$pad
     rect metal2 {*}$pad
-    rect via1 $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect via1 $x $y [expr {$x + $width}] [expr {$y + $height}]
 }
 
 # Draw a via2 with its met2 and met3 pads
-proc ::layout::via2 {x y} {
-    set size $rule::via2
+proc ::layout::via2 {x y {columns 1} {rows 1}} {
+    set width [via_length $rule::via2 $rule::via2_pitch $columns]
+    set height [via_length $rule::via2 $rule::via2_pitch $rows]
     set over $rule::metal3_overlap
-    rect metal2 [expr {$x - $rule::via2_overlap}] $y [expr {$x + $size + $rule::via2_overlap}] [expr {$y + $size}]
-    rect metal3 [expr {$x - $over}] [expr {$y - $over}] [expr {$x + $size + $over}] [expr {$y + $size + $over}]
-    rect via2 $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect metal2 [expr {$x - $rule::via2_overlap}] $y [expr {$x + $width + $rule::via2_overlap}] [expr {$y + $height}]
+    rect metal3 [expr {$x - $over}] [expr {$y - $over}] [expr {$x + $width + $over}] [expr {$y + $height + $over}]
+    rect via2 $x $y [expr {$x + $width}] [expr {$y + $height}]
+}
+
+# Draw a via3 with its met3 and met4 pads
+proc ::layout::via3 {x y {columns 1} {rows 1}} {
+    set width [via_length $rule::via3 $rule::via3_pitch $columns]
+    set height [via_length $rule::via3 $rule::via3_pitch $rows]
+    set over $rule::metal4_overlap
+    rect metal3 [expr {$x - $over}] [expr {$y - $over}] [expr {$x + $width + $over}] [expr {$y + $height + $over}]
+    rect metal4 [expr {$x - $over}] [expr {$y - $over}] [expr {$x + $width + $over}] [expr {$y + $height + $over}]
+    rect via3 $x $y [expr {$x + $width}] [expr {$y + $height}]
 }
 
 # Place the substrate tap row at the bottom of a cell

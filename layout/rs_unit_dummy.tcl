@@ -5,8 +5,9 @@ source [file join [file dirname [file normalize [info script]]] rs_unit.tcl]
 # Draw the dummy unit
 # It keeps the unit's footprint, rails and IOUT column, so that the ring
 # around the array abuts like a unit and carries VBN, VBC and IOUT through.
-# Every device terminal ties to VSS in local interconnect, which passes under
-# the met1 rails.
+# Every gate, M1's source and M3's drain tie to VSS in local interconnect,
+# which passes under the met1 rails. The diffusion between the devices has
+# no contact and floats, as in the schematic.
 proc ::layout::rs_unit_dummy {} {
     set plan [array_plan]
     new_cell rs_unit_dummy [dict get $plan width] [dict get $plan height]

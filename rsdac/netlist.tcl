@@ -7,6 +7,7 @@ namespace eval ::rsdac::netlist {
             nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15}
             nfet_01v8     {model sky130_fd_pr__nfet_01v8     wmin 0.42 lmin 0.15}
             pfet_01v8     {model sky130_fd_pr__pfet_01v8     wmin 0.42 lmin 0.15}
+            diode_pw2nd_05v5 {model sky130_fd_pr__diode_pw2nd_05v5 wmin 0.45 lmin 0.45}
         }
     }
     variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8}
@@ -42,8 +43,8 @@ proc ::rsdac::netlist::select_pins {} {
 }
 
 # List the block's instances
-# The array follows the placement, then comes the VBC branch. VBN is the IREF
-# pin.
+# The array follows the placement, then come the VBC branch and the antenna
+# diodes of the SEL lines. VBN is the IREF pin.
 proc ::rsdac::netlist::block_instances {params} {
     set lines {}
     foreach instance [::rsdac::place::instances $params] {
@@ -55,6 +56,19 @@ proc ::rsdac::netlist::block_instances {params} {
         }
     }
     lappend lines "Xvbc VDD IREF VBC VSS rs_vbc"
+
+    # Tie each SEL line to the substrate in every core row and at its foot
+    set kit [dict get $params kit]
+    set rows [dict get $params array_rows]
+    foreach pin [lreverse [select_pins]] {
+        regexp {\[([0-9]+)\]} $pin -> bit
+        for {set row 1} {$row <= $rows} {incr row} {
+            lappend lines [diode $kit antenna_row${row}_$bit $pin diode_pw2nd_05v5 \
+                [dict get $params antenna_row_w] [dict get $params antenna_row_l]]
+        }
+        lappend lines [diode $kit antenna_foot_$bit $pin diode_pw2nd_05v5 \
+            [dict get $params antenna_foot_w] [dict get $params antenna_foot_l]]
+    }
     return $lines
 }
 
@@ -74,6 +88,22 @@ proc ::rsdac::netlist::device {kit name drain gate source bulk kind w l} {
     }
     return [format "X%s %s %s %s %s %s w=%s l=%s" $name $drain $gate $source $bulk \
         [dict get $entry model] $w $l]
+}
+
+# Build one diode line from the substrate to a node
+# The kit's diode takes its area in um2 and its perimeter in um scaled by
+# 1e12 and 1e6, as Magic extracts them. Checks the size like a transistor's.
+proc ::rsdac::netlist::diode {kit name node kind w l} {
+    variable kits
+    set entry [dict get $kits $kit $kind]
+    foreach {size value} [list W $w L $l] {
+        set least [dict get $entry [string tolower $size]min]
+        if {$value < $least - 1e-9} {
+            ::rsdac::refuse "$name: $size = $value um is below the $kind minimum of $least um"
+        }
+    }
+    return [format "X%s VSS %s %s area=%g perim=%g" $name $node [dict get $entry model] \
+        [expr {$w * $l * 1e12}] [expr {2 * ($w + $l) * 1e6}]]
 }
 
 # List a cell's devices

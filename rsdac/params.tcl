@@ -6,6 +6,7 @@ namespace eval ::rsdac::params {
         ref_last_chain ref_m1_w ref_m1_l ref_cascode_w ref_cascode_l
         vbc_copy_count vbc_pfet_w vbc_pfet_l vbc_diode_w vbc_diode_l
         array_columns array_rows ref_count
+        antenna_row_w antenna_row_l antenna_foot_w antenna_foot_l
     }
 }
 

@@ -42,3 +42,15 @@ param vbc_diode_l 0.5
 param array_columns 24
 param array_rows 12
 param ref_count 10
+
+# Size the antenna diodes on the SEL lines
+# Each core row's SEL track carries a row diode where it meets its trunk
+# line, and each trunk line a foot diode near its pin. The kit's rule allows
+# a met1 to met3 sidewall ratio of 400 without a diode and 2,609 + 400 per
+# um2 of diode beyond 0.0225 um2 with one. A row track needs 0.018 um2 at
+# the met2 step; the whole line needs 2.49 um2 at the met3 step on a single
+# gate, against 3.78 um2 from twelve row diodes and the foot diode.
+param antenna_row_w 0.45
+param antenna_row_l 0.45
+param antenna_foot_w 0.45
+param antenna_foot_l 3.0

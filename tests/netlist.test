@@ -100,7 +100,7 @@ test write-1 {the block writes five cells with no m= and ports in order} -body {
             [regexp {\mm=} $text] [regexp -all -line {^X} $text]
     }
     list $code $found
-} -result {0 {rs_unit 1 0 3 rs_unit_dummy 1 0 3 rs_ref 1 0 18 rs_vbc 1 0 6 rs_idac8 1 0 355}}
+} -result {0 {rs_unit 1 0 3 rs_unit_dummy 1 0 3 rs_ref 1 0 18 rs_vbc 1 0 6 rs_idac8 1 0 550}}
 
 test write-2 {the unit's sizes follow the parameter file} -body {
     set params [::rsdac::params::read [variant sizes {unit_m1_w 0.84 unit_m1_l 3.2}]]
@@ -122,6 +122,20 @@ test write-4 {the reference devices take their own width} -body {
     list [regexp -all -line {^XM[a-d][0-9] .* w=0.84 l=1.19$} $reference] \
         [regexp -line {^XM1 n1 VBN VSS VSS \S+ w=0.42 } $unit]
 } -result {17 1}
+
+test diode-1 {each SEL line carries a diode in every core row and one at its foot} -body {
+    set params [::rsdac::params::read [variant long_foot {antenna_foot_l 4.0}]]
+    set text [::rsdac::netlist::subcircuit rs_idac8 $params]
+    list [regexp -all -line {^Xantenna_row[0-9]+_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=2.025e\+11 perim=1.8e\+06$} $text] \
+        [regexp -all -line {^Xantenna_foot_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=1.8e\+12 perim=8.9e\+06$} $text] \
+        [regexp -all -line {^Xantenna_} $text]
+} -result {12 1 195}
+
+test diode-2 {a diode just under the kit's smallest width is refused} -body {
+    lassign [run netlist -params [variant thin_diode {antenna_row_w 0.445}] -out [fresh thin_diode]] \
+        code output
+    list $code [string match "*antenna_row1_0: W = 0.445 um is below*0.45 um*" $output]
+} -result {1 1}
 
 test command-1 {an unknown option is refused} -body {
     lassign [run netlist -colour red] code output
