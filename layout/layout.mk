@@ -8,7 +8,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_PARAMS := $(wildcard rsdac/*.tcl)
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout placement-map check-ring
+.PHONY: layout placement-map check-ring check-antenna
 layout: $(LAYOUT_GDS)
 
 # Draw the placement map for the array guide
@@ -32,4 +32,11 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_SCRIPTS) $(LAYOUT_PARAMS)
 # missing layout fails it.
 check-ring:
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_ring.tcl \
+	    build/gds/rs_idac8.gds rs_idac8 </dev/null
+
+# Check the antennas of the drawn block
+# The check reads the layout that make drew last and builds nothing, so a
+# missing layout fails it.
+check-antenna:
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_antenna.tcl \
 	    build/gds/rs_idac8.gds rs_idac8 </dev/null
