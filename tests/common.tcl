@@ -64,3 +64,21 @@ proc variant {name edits} {
     }
     return [scratch_file $name.tcl $text]
 }
+
+# Copy the sources to draw the block apart from the build tree
+proc block_copy {name} {
+    set copy [fresh $name]
+    file mkdir $copy
+    foreach folder {layout rsdac bin tests} {
+        file copy [file join $::root $folder] $copy
+    }
+    return $copy
+}
+
+# Draw rs_idac8 in a copy
+proc draw_block {copy} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd $copy && magic -dnull -noconsole -rcfile $rc layout/build.tcl rs_idac8 </dev/null >/dev/null 2>&1"
+    return [file join $copy build gds rs_idac8.gds]
+}
