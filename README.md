@@ -35,8 +35,9 @@ You run the tests with
     make test
 
 This runs the tcltest files in tests/ with `tclsh tests/all.tcl`, among them the code table's
-Icarus tests and the guard-ring check on layouts that the tests draw themselves, and then the
-numpy check in tests/check with pytest. The first run builds a Python environment in build/venv with the
+Icarus tests, the guard-ring and antenna checks on layouts that the tests draw themselves and a
+KLayout probe of the block's pins and via cuts, and then the numpy check in tests/check with
+pytest. The first run builds a Python environment in build/venv with the
 packages pinned in tests/check/requirements.txt, which needs python3 with its venv module and
 access to PyPI. If you already have a Python with those packages, `make test
 PYTHON=path/to/python` uses it and builds nothing.
@@ -52,6 +53,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 | `make check-calibration` | calibrates the committed samples and judges their DNL | doc/engine.md |
 | `make placement-map` | draws the placement map of the core with gnuplot | doc/array.md |
 | `make check-ring` | checks that the guard ring of the drawn block is closed and tied to VSS | doc/array.md |
+| `make check-antenna` | runs Magic's antenna check on the drawn block and names each violation's net | doc/array.md |
 
 The sizing, the study and the benchmark run on several cores and stay out of `make test`, which
 runs the calibration check.
@@ -74,11 +76,11 @@ failure is on the pending list.
 | tclsh 8.6 with tcltest | rsdac and its tests |
 | gnuplot | the plots of the studies and the placement map, outside `make test` |
 | Python 3.11 with numpy and pytest | the independent check in tests/check |
-| Magic 8.3 | drawing the layouts |
+| Magic 8.3 | drawing the layouts, and the guard-ring and antenna checks |
 | ngspice 45 | the benches in benches/, and vlnggen, which builds the code table for d_cosim |
 | Verilator and a C++ compiler | the code table rtl/rs_code_table.v inside ngspice |
 | Icarus Verilog | the code table's own tests |
-| Netgen and KLayout | LVS and DRC inside signoff |
+| Netgen and KLayout | LVS and DRC inside signoff, and KLayout for the pin probe in the tests |
 | the sky130A process kit under PDK_ROOT | devices, models and rules |
 | signoff | DRC, LVS, extraction and the specification table over corners |
 

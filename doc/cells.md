@@ -10,7 +10,7 @@ layout/ both read.
 | cell | ports | devices |
 |---|---|---|
 | rs_unit | VBN VBC SEL IOUT VSS | M1 0.42/1.18 on VBN, cascode M2 3.0/0.5 on VBC, switch M3 0.42/0.15 on SEL |
-| rs_unit_dummy | VSS | the unit's three devices with every terminal on VSS |
+| rs_unit_dummy | VSS | the unit's three devices with every gate, M1's source and M3's drain on VSS; the two nodes between the devices float |
 | rs_ref | VBN VBC VSS | three chains of four 0.42/1.19 devices and one chain of five, on VBN, under one cascode 1.5/0.5 on VBC whose drain is VBN |
 | rs_vbc | VDD VBN VBC VSS | three 0.42/1.18 copies on VBN, a pfet_01v8 diode and mirror of 1.0/2.0, an nfet_01v8 diode 0.8/0.5 that sets VBC |
 
@@ -46,7 +46,10 @@ rs_ref takes two unit slots, 10.0 um x 10.1 um, with the same rails and columns.
 The band is 5.1 um rather than the 4.2 um of the first area budget. At the 0.28 um met2 pitch a
 via1 pad on one track breaks met2 spacing to its neighbours, and 0.34 um leaves room for it. The
 unit's area is 50.5 um2. rs_ref and the dummy carry the rails and IOUT column without
-using them, so those nets float when the cell is extracted alone.
+using them, so those nets float when the cell is extracted alone. In the block the generator ties
+the rails and IOUT columns of the ring of dummies to VSS, as the array guide explains. The
+dummy's own inner nodes, between M1 and M2 and between M2 and M3, float in the layout and in the
+schematic alike.
 
 ## Benches
 
