@@ -123,3 +123,57 @@ Second review
      - The copy devices that feed the VBC pfet mirror are driven by VBN and have no cascode.
        The startup bench ramps the supply from zero with an IREF source limited by VDD, and
        its rows startup_time and startup_end hold at every corner and temperature.
+
+Review of the views, faults, rs_sclpf and budget plan
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The clean-clone CI used about 204 core-minutes, so on two cores it takes well over an
+       hour.
+     - high
+     - A budget of about 100 core-minutes: a dc run near 4 s, a lin run near 12 s with the
+       components measured by a dc sweep and the table swept alone through d_cosim, an expiry
+       run near 20 s, and an own pending row until the two-core figure is under 60 minutes.
+     - The bench guides compare each cheaper bench with the one before on the same samples,
+       and the README's CI budget table gives the core-minutes of each step of a clean-clone
+       CI run.
+   * - DR11
+     - A row of the first few samples can miss the cut cascode, which fails full scale in only
+       9 of 40 samples at ss and -40 C.
+     - high
+     - Set each small row's count from a recorded run of the patched copy over the whole row,
+       so that at least two failing samples fall among the first N, and keep the record with
+       the entry.
+     - The rows fs_current_ss_cold and compliance_ss_cold and the entries that name them,
+       planted on every landing; the records are in the dc guide.
+   * - DR12
+     - Keeping the worst path among each code's four nearest candidates moves dnl_cal by well
+       under 0.1 LSB at sigma_m near 16 %, so the patched block passes.
+     - high
+     - The worst_assembly_dnl patch makes the candidate search hand the least-DNL choice the
+       assemblies farthest from each code's target.
+     - The entries worst_assembly_dnl (make check-calibration) and worst_assembly_dnl_lin (the
+       dnl_cal_first row) on every landing; the lin guide gives their figures.
+   * - DR13
+     - rs_sclpf's measured components carry the plate's background capacitance, and a single
+       C2 plate does not track the units over the cap corners.
+     - high
+     - Subtract the all-off admittance and count it once in C1, measure C2 in the same run,
+       build C2 from the bank's unit cell, and print the most negative step.
+     - Not built yet (rs_sclpf, signoff/pending).
+   * - DR14
+     - A Verilog-A model checked at 0.6 V alone hides an output conductance of the wrong size
+       or sign.
+     - medium
+     - An output conductance that scales with the code, checked at 0.3 V and 0.9 V at a low
+       code and at full scale.
+     - Not built yet (the Verilog-A model, signoff/pending).
