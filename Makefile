@@ -8,7 +8,7 @@ PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all netlist test signoff clean check-calibration sizing rtl
-all: netlist layout rtl
+all: netlist layout lef rtl
 
 # Build the code table for d_cosim
 # vlnggen runs Verilator and writes the library into the folder it runs in.

@@ -121,16 +121,17 @@ proc ::layout::new_cell {name width height} {
 }
 
 # Label a port on metal
-# The index gives the port order of the schematic. The label's layer and
-# rectangle are kept, so that a cell above can wire to the port.
-proc ::layout::label_port {name index layer x1 y1 x2 y2 {use signal}} {
+# The index gives the port order of the schematic, and the use and class
+# go into the LEF. The label's layer and rectangle are kept, so that a cell
+# above can wire to the port.
+proc ::layout::label_port {name index layer x1 y1 x2 y2 {use signal} {class inout}} {
     variable cell_name
     variable ports
     dict set ports $cell_name $name [list $layer $x1 $y1 $x2 $y2]
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name c $layer
     port make $index
-    port class inout
+    port class $class
     port use $use
 }
 

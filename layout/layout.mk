@@ -8,7 +8,7 @@ LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_PARAMS := $(wildcard rsdac/*.tcl)
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout placement-map check-ring check-antenna
+.PHONY: layout lef placement-map check-ring check-antenna
 layout: $(LAYOUT_GDS)
 
 # Draw the placement map for the array guide
@@ -26,6 +26,15 @@ placement-map:
 build/gds/%.gds: layout/%.tcl $(LAYOUT_SCRIPTS) $(LAYOUT_PARAMS)
 	@mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/build.tcl $* </dev/null
+
+# Write the block's LEF abstract
+# Magic draws the block again and writes the LEF from its own session, so
+# the ports keep the use and direction that the generator gives them, which
+# a GDS does not carry. lef/rs_idac8.lef is a copy of this file.
+lef: build/lef/rs_idac8.lef
+build/lef/rs_idac8.lef: $(LAYOUT_SCRIPTS) $(LAYOUT_PARAMS)
+	@mkdir -p build/lef
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/lef.tcl </dev/null
 
 # Check that the guard ring is whole and tied to VSS
 # The check reads the layout that make drew last and builds nothing, so a

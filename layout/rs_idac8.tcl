@@ -370,19 +370,23 @@ proc ::layout::rs_idac8 {} {
 
     # Label the pins on the block's edges
     # VSS keeps its met1 pin on the ring's bottom strap and gets a second one
-    # on the met4 strap above it.
+    # on the met4 strap above it. Magic's port command takes the one label
+    # inside the box, and the VDD and IREF labels lie inside the met1 VSS
+    # strap, so VSS is labelled first; labelled after them, its use and
+    # class would not be set.
     set pin $block::pin_length
-    label_port VDD 1 metal3 $vdd_x 0 [expr {$vdd_x + $block::vdd_width}] $pin power
     label_port VSS 2 metal1 [expr {$ring_x1 + $ring_width}] 0 \
         [expr {$ring_x2 - $ring_width}] $strap_y2 ground
     label_port VSS 2 metal4 $vss_x1 0 $vss_x2 $strap_y2 ground
-    label_port IREF 3 metal3 $vbn_x 0 [expr {$vbn_x + $block::strap_width}] $pin
-    label_port IOUT 4 metal4 $iout_x1 [expr {$height - $pin}] $iout_x2 $height
+    label_port VDD 1 metal3 $vdd_x 0 [expr {$vdd_x + $block::vdd_width}] $pin power
+    label_port IREF 3 metal3 $vbn_x 0 [expr {$vbn_x + $block::strap_width}] $pin signal input
+    label_port IOUT 4 metal4 $iout_x1 [expr {$height - $pin}] $iout_x2 $height signal output
     set index 5
     foreach name [::rsdac::netlist::select_pins] {
         regexp {\[([0-9]+)\]} $name -> bit
         set line_x [expr {$trunk_x + $bit * $block::trunk_pitch}]
-        label_port $name $index metal3 $line_x 0 [expr {$line_x + $block::trunk_width}] $pin
+        label_port $name $index metal3 $line_x 0 [expr {$line_x + $block::trunk_width}] $pin \
+            signal input
         incr index
     }
 }
