@@ -15,7 +15,14 @@ proc ::rsdac::refuse {message {detail {}}} {
 # Parse command options into a dict
 # Every option takes one value. A required name must be given. An optional
 # name takes its default, or stays out of the dict when its default is empty.
-proc ::rsdac::options {arguments required {optional {}}} {
+# about gives each name a line for the help, which -help in place of an
+# option name asks for; the help comes back as a refusal of its own kind.
+proc ::rsdac::options {arguments required {optional {}} {about {}}} {
+    foreach {name value} $arguments {
+        if {$name eq "-help"} {
+            return -code error -errorcode {RSDAC HELP} [help $required $optional $about]
+        }
+    }
     if {[llength $arguments] % 2} {
         refuse "option '[lindex $arguments end]' has no value"
     }
@@ -39,6 +46,38 @@ proc ::rsdac::options {arguments required {optional {}}} {
         }
     }
     return $result
+}
+
+# Give the help of a set of options
+# One line an option with its name, required or its default, and what it
+# is. A default inside the project is shown from the project's root. An
+# option that has no line in about is an error of the command's own.
+proc ::rsdac::help {required optional about} {
+    set rows {}
+    foreach name $required {
+        lappend rows -$name required $name
+    }
+    variable root
+    dict for {name default} $optional {
+        if {[string match $root/* $default]} {
+            set default [string range $default [string length $root/] end]
+        }
+        lappend rows -$name [expr {$default eq "" ? "no default" : "default $default"}] $name
+    }
+    set width 0
+    set given 0
+    foreach {option state name} $rows {
+        set width [expr {max($width, [string length $option])}]
+        set given [expr {max($given, [string length $state])}]
+    }
+    set lines {}
+    foreach {option state name} $rows {
+        if {![dict exists $about $name]} {
+            error "option -$name has no line of help"
+        }
+        lappend lines [format "  %-*s  %-*s  %s" $width $option $given $state [dict get $about $name]]
+    }
+    return [join $lines \n]
 }
 
 # Load the parts

@@ -805,14 +805,50 @@ proc ::rsdac::study::percent {value} {
     return [expr {$value / 100.0}]
 }
 
+# Give the options of each step of the study command
+# Each entry holds the required names, the optional names with defaults and
+# a line of help on every name.
+proc ::rsdac::study::step_options {step} {
+    set about {
+        step    "point runs one point of a series, merge gathers the points into tables"
+        series  "the series of the point, such as un8-27c"
+        sigma   "the 27 C unit sigma in percent"
+        seed    "the seed of the sample draw"
+        samples "the number of samples of the point"
+        first   "the index of the point's first sample"
+        in      "the folder of point files"
+        script  "the gnuplot script to write"
+    }
+    switch -- $step {
+        point {
+            dict set about out "the point file to write"
+            return [list {step series sigma seed samples out} {first 0} $about]
+        }
+        merge {
+            dict set about out "the folder of the tables and plots"
+            return [list {step in out script} {} $about]
+        }
+    }
+}
+
 # Run the study command
 proc ::rsdac::study::command {arguments} {
     set command [join [concat "rsdac study" $arguments]]
     set index [lsearch -exact $arguments -step]
     set step [expr {$index >= 0 && $index % 2 == 0 ? [lindex $arguments $index+1] : ""}]
+
+    # Give the help of both steps when no step is named
+    if {$step eq "" && [lsearch -exact $arguments -help] >= 0} {
+        set text {}
+        foreach name {point merge} {
+            lassign [step_options $name] required optional about
+            lappend text "-step $name:" [::rsdac::help $required $optional $about]
+        }
+        return -code error -errorcode {RSDAC HELP} [join $text \n]
+    }
     switch -- $step {
         point {
-            set opts [::rsdac::options $arguments {step series sigma seed samples out} {first 0}]
+            set opts [::rsdac::options $arguments {*}[step_options point]]
             set settings [settings [dict get $opts series]]
             set sigma [percent [dict get $opts sigma]]
             set seed [whole [dict get $opts seed] "-seed" 0 2147483647]
@@ -822,7 +858,7 @@ proc ::rsdac::study::command {arguments} {
                 [dict get $opts out]
         }
         merge {
-            set opts [::rsdac::options $arguments {step in out script}]
+            set opts [::rsdac::options $arguments {*}[step_options merge]]
             foreach path [merge [dict get $opts in] [dict get $opts out] \
                     [dict get $opts script] $command] {
                 puts "rsdac study: wrote $path"
@@ -869,7 +905,14 @@ proc ::rsdac::study::point {command name settings sigma seed first count out} {
 # subset sums run on all of them too, as the fast reference.
 proc ::rsdac::study::bench_command {arguments} {
     set command [join [concat "rsdac bench-search" $arguments]]
-    set opts [::rsdac::options $arguments {seed sigma stride work out} {python python3}]
+    set opts [::rsdac::options $arguments {seed sigma stride work out} {python python3} {
+        seed   "the seed of the 10-bit UN sample"
+        sigma  "the unit sigma in percent"
+        stride "the exact search takes every stride-th target"
+        work   "the folder for the weights and the searches' results"
+        out    "the report file to write"
+        python "the Python with numpy that runs the numpy search"
+    }]
     set seed [whole [dict get $opts seed] "-seed" 0 2147483647]
     set sigma [percent [dict get $opts sigma]]
     set stride [whole [dict get $opts stride] "-stride" 1 262144]
