@@ -91,8 +91,10 @@ proc ::rsdac::netlist::device {kit name drain gate source bulk kind w l} {
 }
 
 # Build one diode line from the substrate to a node
-# The kit's diode takes its area in um2 and its perimeter in um scaled by
-# 1e12 and 1e6, as Magic extracts them. Checks the size like a transistor's.
+# The kit's diode takes its area in um2 and its perimeter in um, under the
+# kit's scale of 1u, as signoff's extraction writes them. A plain ngspice
+# run of the schematic reads these numbers as they stand, so they carry no
+# further scale. Checks the size like a transistor's.
 proc ::rsdac::netlist::diode {kit name node kind w l} {
     variable kits
     set entry [dict get $kits $kit $kind]
@@ -103,7 +105,7 @@ proc ::rsdac::netlist::diode {kit name node kind w l} {
         }
     }
     return [format "X%s VSS %s %s area=%g perim=%g" $name $node [dict get $entry model] \
-        [expr {$w * $l * 1e12}] [expr {2 * ($w + $l) * 1e6}]]
+        [expr {$w * $l}] [expr {2 * ($w + $l)}]]
 }
 
 # List a cell's devices

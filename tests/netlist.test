@@ -126,8 +126,8 @@ test write-4 {the reference devices take their own width} -body {
 test diode-1 {each SEL line carries a diode in every core row and one at its foot} -body {
     set params [::rsdac::params::read [variant long_foot {antenna_foot_l 4.0}]]
     set text [::rsdac::netlist::subcircuit rs_idac8 $params]
-    list [regexp -all -line {^Xantenna_row[0-9]+_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=2.025e\+11 perim=1.8e\+06$} $text] \
-        [regexp -all -line {^Xantenna_foot_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=1.8e\+12 perim=8.9e\+06$} $text] \
+    list [regexp -all -line {^Xantenna_row[0-9]+_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8$} $text] \
+        [regexp -all -line {^Xantenna_foot_3 VSS SEL\[3\] sky130_fd_pr__diode_pw2nd_05v5 area=1.8 perim=8.9$} $text] \
         [regexp -all -line {^Xantenna_} $text]
 } -result {12 1 195}
 
