@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing rtl
+.PHONY: all netlist test signoff clean check-calibration sizing rtl xschem
 all: netlist layout lef rtl
 
 # Build the code table for d_cosim
@@ -30,6 +30,27 @@ include layout/layout.mk
 # Run the engine study and the search benchmark
 include study.mk
 
+# Netlist the xschem testbench and hold its full scale to the dc bench's
+# xschem finds rs_idac8.sym in the folder it starts in. It and ngspice get a
+# home of their own: without .xschem there some xschem runs exit 1 with no
+# netlist, and the kit's spinit gives ngspice the HSPICE compatibility that
+# the models need. Runs that start together need the undo buffer in memory.
+# The dc bench runs through signoff sim on the same schematic netlist.
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem/home
+xschem: netlist
+	@mkdir -p $(XSCHEM_HOME)/.xschem
+	{ cat $(PDK_ROOT)/sky130A/libs.tech/combined/spinit; echo "set num_threads=1"; } \
+	    >$(XSCHEM_HOME)/.spiceinit
+	rm -f build/xschem/rs_idac8_tb.spice
+	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem rs_idac8_tb.sch
+	HOME=$(XSCHEM_HOME) ngspice -b build/xschem/rs_idac8_tb.spice >build/xschem/rs_idac8_tb.log 2>&1
+	signoff sim signoff/rs_idac8.toml dc --schematic --samples 0 --corner tt --at temp=27 \
+	    -j 1 --out build/xschem/dc >build/xschem/dc.log
+	tclsh benches/xschem_check.tcl build/xschem/rs_idac8_tb.spice build/xschem/rs_idac8_tb.log \
+	    build/xschem/dc
+
 # Build the numpy check's environment
 # Only the default PYTHON is built here. A PYTHON named on the command line
 # must already hold the packages of tests/check/requirements.txt. The stamp
@@ -43,7 +64,8 @@ $(VENV)/installed: tests/check/requirements.txt
 	touch $@
 
 # Run the tool's tests and the numpy check
-test: check-calibration $(PYTHON_READY)
+# The symbol test reads the block's netlist, so the netlists come first.
+test: netlist check-calibration $(PYTHON_READY)
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q tests/check
 
