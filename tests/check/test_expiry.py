@@ -8,7 +8,8 @@ from test_engine import NOMINAL, rsdac
 SEED = 20261223
 DELTA = 0.95
 LIMIT = 0.5
-TEMPERATURES = [-40.0, -27.5, -15.0, -2.5]
+# The expiry step refuses a states file that does not hold its whole sweep
+TEMPERATURES = [-40.0 + 12.5 * index for index in range(11)]
 WITHIN = 12.5
 
 
