@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing rtl xschem
+.PHONY: all netlist test signoff clean check-calibration sizing rtl xschem veriloga
 all: netlist layout lef rtl
 
 # Build the code table for d_cosim
@@ -62,6 +62,15 @@ $(VENV)/installed: tests/check/requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r tests/check/requirements.txt
 	touch $@
+
+# Compile the Verilog-A model and hold every code to its level
+# models/rs_idac8.va comes from one lin run through rsdac veriloga, and
+# benches/veriloga_check.tcl with -run compares it with that run's sample.
+veriloga: build/models/rs_idac8.osdi
+	tclsh benches/veriloga_check.tcl -model models/rs_idac8.va -osdi build/models/rs_idac8.osdi
+build/models/rs_idac8.osdi: models/rs_idac8.va
+	@mkdir -p build/models
+	openvaf models/rs_idac8.va -o $@
 
 # Run the tool's tests and the numpy check
 # The symbol test reads the block's netlist, so the netlists come first.

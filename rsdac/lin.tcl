@@ -444,21 +444,48 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
     return [figures $currents $numbers $measured]
 }
 
-# Solve the block at one operating point for each SEL pattern
-# header is a run's deck up to the bench, with the models, the sample and
-# the temperature. patterns alternates names and 15-bit SEL numbers. Gives
-# a dict of each name's output current.
-proc ::rsdac::lin::operating_points {folder name header patterns {home {}}} {
-    # Find the run's start-up file
-    # signoff's runs read a .spiceinit from its spice folder as their home,
-    # and the mismatch that ngspice draws depends on the settings there.
+# Run a deck in a run's folder under the run's own start-up file
+# signoff's runs read a .spiceinit from its spice folder as their home, and
+# the mismatch that ngspice draws depends on the settings there, so a deck
+# that must draw the run's sample runs under the same home. Gives the
+# output of ngspice.
+proc ::rsdac::lin::run_deck {folder name text {home {}}} {
     if {$home eq ""} {
         set home [file join [file dirname [file dirname [file dirname $folder]]] spice]
     }
     if {![file exists [file join $home .spiceinit]]} {
         ::rsdac::refuse "no .spiceinit in $home, so the run's settings are unknown"
     }
+    ::rsdac::study::write_file [file join $folder $name.sp] $text
+    if {[catch {exec env HOME=$home sh -c "cd [list $folder] && ngspice -b $name.sp 2>&1"} output]} {
+        ::rsdac::refuse "ngspice failed on $name.sp: [lindex [split $output \n] end]"
+    }
+    return $output
+}
 
+# Give a run's deck up to the bench
+# The header holds the models, the sample and the temperature.
+proc ::rsdac::lin::run_header {folder} {
+    set path [file join $folder run.sp]
+    if {![file isfile $path]} {
+        ::rsdac::refuse "$folder holds no run.sp"
+    }
+    set fh [open $path r]
+    set deck [read $fh]
+    close $fh
+    set cut [string first "\nVdd vdd 0" $deck]
+    if {$cut < 0} {
+        ::rsdac::refuse "$path holds no bench that drives the block from Vdd"
+    }
+    return [string range $deck 0 $cut]
+}
+
+# Solve the block at one operating point for each SEL pattern
+# header is a run's deck up to the bench, with the models, the sample and
+# the temperature. patterns alternates names and 15-bit SEL numbers; a
+# number may carry the output voltage after it, 0.6 V when it does not.
+# Gives a dict of each name's output current.
+proc ::rsdac::lin::operating_points {folder name header patterns {home {}}} {
     # Write an operating point for each pattern, SEL held by sources
     set text $header
     append text "Vdd vdd 0 {vdd}\nVvss vss 0 0\nVout iout 0 0.6\n"
@@ -469,26 +496,30 @@ proc ::rsdac::lin::operating_points {folder name header patterns {home {}}} {
         append text "Vsel$bit sel$bit 0 0\n"
     }
     append text "Xdut vdd vss iref iout [join $selects] rs_idac8\n.control\n"
-    foreach {pattern number} $patterns {
+    foreach {pattern point} $patterns {
+        lassign $point number voltage
         for {set bit 0} {$bit < 15} {incr bit} {
             append text "alter Vsel$bit dc = [expr {($number >> $bit) & 1 ? {{vdd}} : 0}]\n"
         }
+        if {$voltage ne ""} {
+            append text "alter Vout dc = $voltage\n"
+        }
         append text "op\nlet $pattern = -i(vout)\nprint $pattern\n"
+        if {$voltage ne ""} {
+            append text "alter Vout dc = 0.6\n"
+        }
     }
     append text ".endc\n.end\n"
-    ::rsdac::study::write_file [file join $folder $name.sp] $text
 
     # Run them and read every current
-    if {[catch {exec env HOME=$home sh -c "cd [list $folder] && ngspice -b $name.sp 2>&1"} output]} {
-        ::rsdac::refuse "ngspice failed on $name.sp: [lindex [split $output \n] end]"
-    }
+    set output [run_deck $folder $name $text $home]
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> pattern value]} {
             dict set result $pattern $value
         }
     }
-    foreach {pattern number} $patterns {
+    foreach {pattern point} $patterns {
         if {![dict exists $result $pattern]} {
             ::rsdac::refuse "the operating point of $pattern printed nothing"
         }
