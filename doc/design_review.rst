@@ -176,4 +176,7 @@ Review of the views, faults, rs_sclpf and budget plan
      - medium
      - An output conductance that scales with the code, checked at 0.3 V and 0.9 V at a low
        code and at full scale.
-     - Not built yet (the Verilog-A model, signoff/pending).
+     - The Verilog-A model's check against the transistor-level operating points of its own
+       sample, codes 1, 16 and 255 at 0.3 V and 0.9 V among its 15 points, all within 0.1 LSB
+       and at most 0.0012 LSB apart for tt, 27 C, sample 1. The same model with one full-scale
+       conductance failed it by 0.49 LSB at code 1 and 0.3 V. The views guide gives both runs.

@@ -9,8 +9,8 @@ Pelgrom fit of the kit.
 
 This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
 source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that judge the block
-after extraction, the code table that drives it, the grouping engine with its calibration, and the
-unit's sizing.
+after extraction, the code table that drives it, the grouping engine with its calibration, the
+unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model.
 
 | cell | what it is |
 |---|---|
@@ -26,18 +26,20 @@ You build every netlist and layout with
 
     make
 
-The netlists go to build/netlist/, the layouts to build/gds/ and the code table's d_cosim library
-to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl, which both the netlist writer and
-the Magic generators read.
+The netlists go to build/netlist/, the layouts to build/gds/, the LEF abstract to build/lef/ and
+the code table's d_cosim library to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl,
+which both the netlist writer and the Magic generators read. `rsdac help` lists every subcommand
+of the tool with its options and their defaults, and `rsdac SUBCOMMAND -help` gives one.
 
 You run the tests with
 
     make test
 
-This runs the tcltest files in tests/ with `tclsh tests/all.tcl`, among them the code table's
-Icarus tests, the guard-ring and antenna checks on layouts that the tests draw themselves and a
-KLayout probe of the block's pins and via cuts, and then the numpy check in tests/check with
-pytest. The first run builds a Python environment in build/venv with the
+This writes the netlists and runs the tcltest files in tests/ with `tclsh tests/all.tcl`, among
+them the code table's Icarus tests, the guard-ring and antenna checks on layouts that the tests
+draw themselves, a KLayout probe of the block's pins and via cuts, the check of the xschem
+symbol's pins and the Verilog-A model writer's tests, and then the numpy check in tests/check
+with pytest. The first run builds a Python environment in build/venv with the
 packages pinned in tests/check/requirements.txt, which needs python3 with its venv module and
 access to PyPI. If you already have a Python with those packages, `make test
 PYTHON=path/to/python` uses it and builds nothing.
@@ -57,6 +59,16 @@ PYTHON=path/to/python` uses it and builds nothing.
 
 The sizing, the study and the benchmark run on several cores and stay out of `make test`, which
 runs the calibration check.
+
+## Views
+
+| command | what it does | guide |
+|---|---|---|
+| `make xschem` | netlists the xschem testbench, runs it and holds its full scale to the dc bench's | doc/views.md |
+| `make lef` | writes the LEF abstract from the generator's Magic session, also part of `make` | doc/views.md |
+| `make veriloga` | compiles the Verilog-A model with OpenVAF and holds every code to its level | doc/views.md |
+
+The views build on what `make` has built.
 
 ## Signing off
 
@@ -81,6 +93,8 @@ failure is on the pending list.
 | Verilator and a C++ compiler | the code table rtl/rs_code_table.v inside ngspice |
 | Icarus Verilog | the code table's own tests |
 | Netgen and KLayout | LVS and DRC inside signoff, and KLayout for the pin probe in the tests |
+| xschem 3.4 | the symbol and its testbench |
+| OpenVAF | compiling the Verilog-A model for ngspice |
 | the sky130A process kit under PDK_ROOT | devices, models and rules |
 | signoff | DRC, LVS, extraction and the specification table over corners |
 
@@ -96,6 +110,7 @@ works with an empty HOME.
 | doc/dc.md | the dc bench: full scale, supply current, compliance, crossings and the dc faults |
 | doc/lin.md | the lin bench: the calibration chain, the code table, the sweep rule and calibrated DNL and H |
 | doc/expiry.md | the expiry bench: how long a calibration table holds when the temperature moves |
+| doc/views.md | the xschem symbol and testbench, the LEF abstract and the Verilog-A model |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fit and the unit's sizes |

@@ -24,7 +24,10 @@ is the pin's extent along its edge.
 IREF is the VBN net. The reference composites sink it, and VBN is taken from their cascodes'
 drains. The IOUT riser is wide enough for a via4, which needs 1.18 um of met4. Thirteen via
 stacks, one every 10 um from x = 13.9 um, join the met4 VSS strap to the met1 strap below it,
-each with four cuts in via1, via2 and via3. VDD and VSS are labelled as power and ground ports.
+each with four cuts in via1, via2 and via3. VDD and VSS are labelled as power and ground ports,
+IREF and SEL as inputs and IOUT as an output, which the LEF abstract of the views guide carries.
+The generator labels VSS first, because Magic's port command takes the one label inside its box
+and the VDD and IREF labels lie inside the met1 VSS strap.
 
 tests/pins.test draws the block and checks with a KLayout probe that every pin of the table
 touches the boundary, that IOUT reaches the top edge on met4 at least 1.2 um wide, and that the
