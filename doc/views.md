@@ -28,9 +28,9 @@ follow the block's .subckt line in build/netlist/rs_idac8.spice, SEL[14] first.
 | SEL[14] to SEL[0] | input | component enables, 1.2 V logic; SEL[k] turns component k on |
 
 The symbol carries the block's name and a short description as the attributes block and
-description. xschem takes it as a primitive and writes one instance line, `x1 VDD VSS IREF IOUT
-SEL[14] ... SEL[0] rs_idac8`, so the subcircuit comes from the block's schematic netlists, which
-`make` writes to build/netlist/. Your testbench includes the five of them (rs_unit, rs_unit_dummy,
+description. xschem takes it as a primitive and writes one instance line, with the nets on its 19
+pins in the order above and then the cell's name, rs_idac8. The subcircuit therefore comes from
+the block's schematic netlists, which `make` writes to build/netlist/. Your testbench includes the five of them (rs_unit, rs_unit_dummy,
 rs_ref, rs_vbc and rs_idac8) and the kit's models through the kit's corner symbol, and ngspice
 runs it with the kit's spinit (`set ngbehavior=hsa`) as its .spiceinit.
 
