@@ -70,6 +70,11 @@ test help-6 {rsdac help names one subcommand's options} -body {
     list $code [regexp -line {^  -max_area +default 2.0 +\S} $output]
 } -result {0 1}
 
+test help-8 {rsdac help answers -help with the whole help} -body {
+    lassign [run help -help] code output
+    list $code [string match "usage: rsdac SUBCOMMAND*" $output] [regexp -line {^rsdac veriloga: } $output]
+} -result {0 1 1}
+
 test help-7 {rsdac help refuses a name that is no subcommand} -body {
     lassign [run help layout] code output
     list $code [string match "*'layout' is no subcommand*" $output]
