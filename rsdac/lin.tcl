@@ -80,8 +80,9 @@ proc ::rsdac::lin::at {wave time} {
 
 # Refuse a sample taken on ringing
 # The last four points at or before the sample must not alternate by more
-# than the ringing limit at every step. lsb is in amperes.
-proc ::rsdac::lin::check_settled {wave time lsb} {
+# than the ringing limit at every step. lsb is in amperes, and path names
+# the waveform in a refusal.
+proc ::rsdac::lin::check_settled {wave time lsb path} {
     variable ringing
     lassign $wave times values
     set index [lsearch -real -sorted -bisect $times $time]
@@ -95,8 +96,8 @@ proc ::rsdac::lin::check_settled {wave time lsb} {
     lassign $steps first second third
     if {$first * $second < 0 && $second * $third < 0
             && min(abs($first), abs($second), abs($third)) > $ringing} {
-        ::rsdac::refuse [format "the waveform rings before the sample at %g s: its last points\
-            alternate by %.4f, %.4f and %.4f LSB" $time $first $second $third]
+        ::rsdac::refuse [format "waveform %s rings before the sample at %g s: its last points\
+            alternate by %.4f, %.4f and %.4f LSB" $path $time $first $second $third]
     }
 }
 
@@ -104,13 +105,13 @@ proc ::rsdac::lin::check_settled {wave time lsb} {
 # The waveform is i(Vout), which is negative while the block sinks. Code k
 # of the sequence is held from k hold to (k + 1) hold and sampled there.
 # A code named twice keeps its later sample.
-proc ::rsdac::lin::sampled {wave sequence lsb} {
+proc ::rsdac::lin::sampled {wave sequence lsb path} {
     variable hold
     set result [dict create]
     set index 0
     foreach code $sequence {
         set time [expr {($index + 1) * $hold}]
-        check_settled $wave $time $lsb
+        check_settled $wave $time $lsb $path
         dict set result $code [expr {-[at $wave $time]}]
         incr index
     }
@@ -440,7 +441,7 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
     # Sample phase 2
     lassign [::rsdac::metrics::central $bits $::rsdac::lin::delta] low high
     set lsb [expr {([lindex $levels $high] - [lindex $levels $low]) / ($high - $low)}]
-    set measured [sampled $wave $codes $lsb]
+    set measured [sampled $wave $codes $lsb $wave_path]
     return [figures $currents $numbers $measured]
 }
 

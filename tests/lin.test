@@ -360,7 +360,7 @@ foreach {name steps expected} {
 } {
     test lin-ringing-$name "a sample after points alternating by $steps LSB" -body {
         lassign [ringing_run ringing_$name $steps] failed message
-        list $failed [expr {!$failed || [string match "*rings before the sample at*" $message]}]
+        list $failed [expr {!$failed || [string match "*lin_wave.txt rings before the sample at*" $message]}]
     } -result [list $expected 1]
 }
 
