@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing rtl
+.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim rtl
 all: netlist layout rtl
 
 # Build the code table for d_cosim
@@ -80,6 +80,20 @@ sizing:
 	done
 	tclsh bin/rsdac size -data doc/sizing/pelgrom.dat -target $(SIZING_TARGET) -temp 27 \
 	    -check doc/sizing/pelgrom_check.dat
+
+# Fit the kit's MIM mismatch and choose the filter bank's unit
+# The hand value is the kit's own expression, sw_mm_cmim / (s + sw_cap_mim_dw)
+# = 0.47 % um / (4 um + 0.15 um) = 0.11325 % for a 4 um square plate.
+MIM_HAND := 4 0.11325
+sizing-mim:
+	@command -v gnuplot >/dev/null || { echo "sizing-mim: gnuplot is missing; install the Debian package gnuplot-nox"; exit 1; }
+	@mkdir -p build/sizing
+	tclsh bin/rsdac pelgrom -device cap_mim_m3_1 -seed 1 -jobs 2 -folder build/pelgrom_mim \
+	    -out doc/sizing/mim.dat
+	tclsh bin/rsdac size -device cap_mim_m3_1 -data doc/sizing/mim.dat -target $(SIZING_TARGET) \
+	    -temp 27 -hand "$(MIM_HAND)" -plot build/sizing/mim.gp -image doc/sizing/mim.png
+	gnuplot build/sizing/mim.gp
+	@echo "sizing-mim: wrote doc/sizing/mim.dat and doc/sizing/mim.png"
 
 # Judge the block and list what is open
 signoff: all

@@ -2,12 +2,14 @@
 
 namespace eval ::rsdac::netlist {
     # Kit devices with their smallest W and L in um
+    # The MIM's smallest side is the kit's rule capm.1, the least capm width.
     variable kits {
         sky130 {
             nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt wmin 0.42 lmin 0.15}
             nfet_01v8     {model sky130_fd_pr__nfet_01v8     wmin 0.42 lmin 0.15}
             pfet_01v8     {model sky130_fd_pr__pfet_01v8     wmin 0.42 lmin 0.15}
             diode_pw2nd_05v5 {model sky130_fd_pr__diode_pw2nd_05v5 wmin 0.45 lmin 0.45}
+            cap_mim_m3_1  {model sky130_fd_pr__cap_mim_m3_1  wmin 1.0  lmin 1.0}
         }
     }
     variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8}

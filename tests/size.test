@@ -171,4 +171,206 @@ test parse-2 {a log with too few devices is refused} -body {
     list [catch {::rsdac::pelgrom::parse $path} message] [string match "*holds 1 device currents*" $message]
 } -result {1 1}
 
+# Write a MIM Pelgrom data file from rows of side and spread
+proc mim_data {name rows} {
+    set text "# temp_c w_um l_um plates mean_ff sigma_pct seed\n"
+    set seed 1
+    foreach row $rows {
+        lassign $row side sigma
+        append text "27 $side $side 2000 [expr {2.0 * ($side + 0.15) ** 2}] $sigma $seed\n"
+        incr seed
+    }
+    return [scratch_file $name $text]
+}
+
+# Give rows that follow sigma = A / (s + d) exactly
+proc mim_rows {coefficient edge sides} {
+    lmap side $sides {list $side [expr {$coefficient / ($side + $edge)}]}
+}
+
+set sides {1 1.5 2 3 4 6 8 10}
+
+# Fit the MIM data of a list of rows at 27 C
+proc mim_fit {name rows} {
+    ::rsdac::size::fit_mim [::rsdac::size::read_mim [mim_data $name $rows]] 27
+}
+
+test mim-fit-1 {a synthetic MIM set with known A and edge is recovered} -body {
+    set fit [mim_fit mim_known.dat [mim_rows 0.47 0.15 $sides]]
+    list [format %.5f [dict get $fit a_pct_um]] [format %.5f [dict get $fit edge_um]] \
+        [expr {[dict get $fit a_high_pct_um] - [dict get $fit a_low_pct_um] < 1e-9}]
+} -result {0.47000 0.15000 1}
+
+# Hand fit of two sizes: sides 1 and 5 um at 0.40 % and 0.09 % give 1 / sigma
+# of 2.5 and 11.111, a slope of 8.6111 / 4 = 2.15278 and an intercept of
+# 0.34722, so A = 1 / 2.15278 = 0.46452 % um and d = 0.34722 / 2.15278 =
+# 0.16129 um.
+test mim-fit-2 {A and the edge of two sizes against the hand fit} -body {
+    set fit [mim_fit mim_two.dat {{1 0.40} {5 0.09}}]
+    list [format %.5f [dict get $fit a_pct_um]] [format %.5f [dict get $fit edge_um]]
+} -result {0.46452 0.16129}
+
+test mim-fit-3 {a MIM fit with one size is refused} -body {
+    list [catch {mim_fit mim_one.dat {{2 0.22}}} message] $message
+} -result {1 {a MIM fit at 27 C needs two sizes or more, not 1}}
+
+test mim-fit-4 {a side given twice is refused} -body {
+    list [catch {mim_fit mim_twice.dat {{2 0.22} {4 0.11} {2 0.21}}} message] $message
+} -result {1 {the data hold one side twice at 27 C}}
+
+test mim-fit-5 {the smallest and largest sides are found in either order} -body {
+    set rows [mim_rows 0.47 0.15 $sides]
+    set forward [mim_fit mim_forward.dat $rows]
+    set backward [mim_fit mim_backward.dat [lreverse $rows]]
+    list [dict get $forward smallest_side_um] [dict get $forward largest_side_um] \
+        [dict get $backward smallest_side_um] [dict get $backward largest_side_um] \
+        [format %.6f [expr {abs([dict get $forward a_pct_um] - [dict get $backward a_pct_um])}]]
+} -result {1 10 1 10 0.000000}
+
+test mim-fit-6 {a spread that grows with the side is refused} -body {
+    list [catch {mim_fit mim_rising.dat {{1 0.1} {4 0.4}}} message] \
+        [string match "*does not fall with the plate's side*" $message]
+} -result {1 1}
+
+test mim-read-1 {a garbled MIM line is refused} -body {
+    set path [scratch_file mim_garbled.dat "27 1 1 2000 2.645 0.41 1\n27 4 4 2000 34.4 0.11% 2\n"]
+    list [catch {::rsdac::size::read_mim $path} message] \
+        [string match "*line 2: '0.11%' is not a number*" $message]
+} -result {1 1}
+
+test mim-read-2 {a missing MIM data file is refused} -body {
+    lassign [run size -device cap_mim_m3_1 -data [fresh mim_absent.dat] -target 0.16 -temp 27] \
+        code output
+    list $code [string match "*missing or unreadable*" $output]
+} -result {1 1}
+
+test mim-read-3 {a plate that is not square is refused} -body {
+    set path [scratch_file mim_oblong.dat "27 1 2 2000 5.3 0.3 1\n"]
+    list [catch {::rsdac::size::read_mim $path} message] [string match "*square plates*" $message]
+} -result {1 1}
+
+test mim-read-4 {a zero spread is refused} -body {
+    set path [scratch_file mim_zero.dat "27 1 1 2000 2.645 0 1\n27 4 4 2000 34.4 0.11 2\n"]
+    list [catch {::rsdac::size::read_mim $path} message] [string match "*must be above zero*" $message]
+} -result {1 1}
+
+test mim-read-5 {a line with a field missing is refused} -body {
+    set path [scratch_file mim_short.dat "27 1 1 2000 2.645 1\n"]
+    list [catch {::rsdac::size::read_mim $path} message] [string match "*expected 7 fields*" $message]
+} -result {1 1}
+
+test mim-predict-1 {a side just under the data's smallest is refused} -body {
+    set fit [mim_fit mim_range.dat [mim_rows 0.47 0.15 $sides]]
+    list [catch {::rsdac::size::predict_mim $fit 0.99 0.99} message] \
+        [string match "*outside the data's*" $message] \
+        [format %.5f [::rsdac::size::predict_mim $fit 1.0 1.0]]
+} -result {1 1 0.40870}
+
+# With A = 0.47 % um and d = 0.15 um the smallest legal plate of 1 um gives
+# 0.40870 %. A target just above that clamps the unit there, one just below
+# needs a larger plate.
+foreach {name factor side clamped} {above 1.001 1.0 1 below 0.999 1.01 0} {
+    test mim-choose-$name "a target of $factor times the smallest plate's spread" -body {
+        set fit [mim_fit mim_choose.dat [mim_rows 0.47 0.15 $sides]]
+        set target [expr {$factor * [::rsdac::size::predict_mim $fit 1.0 1.0] / 100.0}]
+        set choice [::rsdac::size::choose_mim $fit $target]
+        list [dict get $choice chosen_side_um] [dict get $choice clamped]
+    } -result [list $side $clamped]
+}
+
+test mim-choose-far {a target that needs a plate past the data is refused} -body {
+    set fit [mim_fit mim_far.dat [mim_rows 0.47 0.15 $sides]]
+    list [catch {::rsdac::size::choose_mim $fit 0.0001} message] \
+        [string match "*needs a side above the data's largest*" $message]
+} -result {1 1}
+
+test mim-choose-target {a target of exactly 1 is refused} -body {
+    set fit [mim_fit mim_whole.dat [mim_rows 0.47 0.15 $sides]]
+    list [catch {::rsdac::size::choose_mim $fit 1} message] \
+        [string match "*target must be a fraction between 0 and 1*" $message]
+} -result {1 1}
+
+# The fit gives 0.47 / 4.15 = 0.113253 % at 4 um. Hand values that put the fit
+# 4.9 % and 5.1 % above or below them lie just inside and just outside 5 %.
+foreach {name ratio expected} {high_in 1.049 0 high_out 1.051 1 low_in 0.951 0 low_out 0.949 1} {
+    test mim-hand-$name "a fit $ratio times the hand value" -body {
+        set fit [mim_fit mim_hand.dat [mim_rows 0.47 0.15 $sides]]
+        set hand [expr {[::rsdac::size::predict_mim $fit 4 4] / $ratio}]
+        catch {::rsdac::size::compare_mim $fit 4 $hand 5}
+    } -result $expected
+}
+
+test mim-hand-garbled {a hand value that is not a number is refused} -body {
+    set fit [mim_fit mim_hand_word.dat [mim_rows 0.47 0.15 $sides]]
+    list [catch {::rsdac::size::compare_mim $fit 4 0.11% 5} message] \
+        [string match "*must be a spread above zero*" $message]
+} -result {1 1}
+
+# The kit's own expression gives 0.47 % um / (4 um + 0.15 um) = 0.11325 % at a
+# 4 um plate, from sw_mm_cmim and sw_cap_mim_dw of its models.
+test mim-committed {the committed MIM fit meets the hand value at 4 um within 5 %} -body {
+    set fit [::rsdac::size::fit_mim \
+        [::rsdac::size::read_mim [file join $root doc sizing mim.dat]] 27]
+    set choice [::rsdac::size::compare_mim $fit 4 0.11325 5]
+    list [expr {abs([dict get $choice hand_error_pct]) < 5}] \
+        [dict get [::rsdac::size::choose_mim $fit 0.16] chosen_side_um] \
+        [dict get [::rsdac::size::choose_mim $fit 0.16] clamped]
+} -result {1 1.0 1}
+
+test mim-rule {the smallest MIM side is the kit's capm.1 rule} -body {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set fh [open [file join $pdk sky130A libs.tech klayout drc sky130A.lydrc] r]
+    set text [read $fh]
+    close $fh
+    regexp {capm\.width\(([0-9.]+), euclidian\)\.output\("capm\.1"} $text -> rule
+    list $rule [dict get $::rsdac::netlist::kits sky130 cap_mim_m3_1 wmin]
+} -result {1.0 1.0}
+
+# Write a MIM run's log with plates of given capacitances at 1 MHz
+proc mim_log {name capacitances {frequency 1.000000e+06}} {
+    set text "frequency = $frequency,0.000000e+00\n"
+    set index 1
+    foreach capacitance $capacitances {
+        set imaginary [format %.6e [expr {2 * acos(-1) * 1e6 * $capacitance}]]
+        append text "v.xa.x1.x1.vm$index#branch = 0.000000e+00,$imaginary\n"
+        incr index
+    }
+    return [scratch_file $name $text]
+}
+
+test mim-parse-1 {plate capacitances are read back from their currents} -setup {
+    set saved $::rsdac::pelgrom::mim_plates
+    set ::rsdac::pelgrom::mim_plates 3
+} -body {
+    set values [::rsdac::pelgrom::parse_mim [mim_log mim_three.log {2.6e-15 2.7e-15 2.8e-15}]]
+    lmap value $values {format %.4g $value}
+} -cleanup {
+    set ::rsdac::pelgrom::mim_plates $saved
+} -result {2.6e-15 2.7e-15 2.8e-15}
+
+test mim-parse-2 {a MIM log with too few plates is refused} -body {
+    set path [mim_log mim_short.log {2.6e-15 2.7e-15}]
+    list [catch {::rsdac::pelgrom::parse_mim $path} message] [string match "*holds 2 plate*" $message]
+} -result {1 1}
+
+test mim-parse-3 {a MIM log without its frequency is refused} -body {
+    set path [scratch_file mim_nofrequency.log "v.xa.x1.x1.vm1#branch = 0,1.6e-08\n"]
+    list [catch {::rsdac::pelgrom::parse_mim $path} message] [string match "*no ac frequency*" $message]
+} -result {1 1}
+
+test mim-parse-4 {a garbled plate current is refused} -body {
+    set path [scratch_file mim_garbled.log "frequency = 1e6,0\nv.xa.x1.x1.vm1#branch = 0,1.6e-08x\n"]
+    list [catch {::rsdac::pelgrom::parse_mim $path} message] [string match "*no plain number*" $message]
+} -result {1 1}
+
+test mim-parse-5 {a plate with a negative capacitance is refused} -body {
+    set path [scratch_file mim_negative.log "frequency = 1e6,0\nv.xa.x1.x1.vm1#branch = 0,-1.6e-08\n"]
+    list [catch {::rsdac::pelgrom::parse_mim $path} message] [string match "*no positive capacitance*" $message]
+} -result {1 1}
+
+test mim-device {a device without a Pelgrom bench is refused} -body {
+    lassign [run pelgrom -device nokit_cap -folder [fresh nokit_pelgrom]] code output
+    list $code [string match "*has no Pelgrom bench*" $output]
+} -result {1 1}
+
 cleanupTests

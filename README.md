@@ -47,6 +47,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 | command | what it does | guide |
 |---|---|---|
 | `make sizing` | runs the Pelgrom bench, fits the kit's mismatch and checks the chosen unit | doc/sizing.md |
+| `make sizing-mim` | runs the MIM Monte Carlo, fits the kit's MIM mismatch, compares it with the kit's expression and chooses the filter bank's unit | doc/sizing.md |
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
 | `make study-tail` | runs the 10,000-sample tail points and the least-DNL sweep | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
@@ -74,7 +75,7 @@ failure is on the pending list.
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcltest | rsdac and its tests |
-| gnuplot | the plots of the studies and the placement map, outside `make test` |
+| gnuplot | the plots of the studies, the MIM fit and the placement map, outside `make test` |
 | Python 3.11 with numpy and pytest | the independent check in tests/check |
 | Magic 8.3 | drawing the layouts, and the guard-ring and antenna checks |
 | ngspice 45 | the benches in benches/, and vlnggen, which builds the code table for d_cosim |

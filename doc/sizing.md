@@ -87,6 +87,46 @@ Monte Carlo of the chosen size with seeds from 9001, which the fit never used, m
 the fit's 95 % band widened by twice its own sampling error. `make sizing` runs it, and it gave
 15.99 % against a band of 14.18 % to 17.72 % at 27 C (doc/sizing/pelgrom_check.dat).
 
+## The filter bank's MIM unit
+
+The rs_sclpf filter sets its corner with a UN bank of cap_mim_m3_1 units (N0 = 6, 11 components,
+63 units). Its unit is chosen the same way as M1, from a Monte Carlo of the kit's mismatch.
+
+You rerun the MIM fit with
+
+    make sizing-mim
+
+This runs benches/pelgrom_mim.sp with `rsdac pelgrom -device cap_mim_m3_1`. Each deck holds 2,000
+square plates at tt and 27 C with the kit's mismatch switched on, each behind its own zero-volt
+source, and reads every plate's capacitance from its current in one ac run at 1 MHz. Eight sides
+from 1 um to 10 um run with seeds 1 to 8, one a deck, in about 2 s on two cores. The kit's MIM
+model has no temperature term, so one temperature serves. The results are in doc/sizing/mim.dat,
+and doc/sizing/mim.png plots them with the fit.
+
+![MIM spread against plate area](sizing/mim.png)
+
+The kit's model widens each drawn side by an edge term before it takes the area, so the fit takes
+sigma(C)/C = A / (s + d) for a square of side s. `rsdac size -device cap_mim_m3_1` fits 1 / sigma
+as a straight line in s, weighted so that every size counts by its relative error.
+
+| figure | fit (95 % confidence) | kit's expression |
+|---|---|---|
+| A | 0.4711 % um (0.4555 to 0.4879) | 0.47 % um (sw_mm_cmim) |
+| d | 0.164 um (0.086 to 0.242) | 0.15 um (sw_cap_mim_dw at tt) |
+| sigma(C)/C at 4 um | 0.11314 % | 0.47 / 4.15 = 0.11325 % |
+
+The fit at 4 um lies 0.09 % below the hand value from the kit's expression, and `make sizing-mim`
+fails if the two differ by more than 5 %. The plain form A / sqrt(W L) would drift from 0.41 %
+um at 1 um to 0.47 % um at 10 um and gives 0.443 % um as a mean. These are the models that
+signoff loads, from the kit's combined library. The kit's other ngspice library gives
+2.8 % / sqrt(area in um2) for the same device, but signoff does not read it.
+
+The kit's rule capm.1 sets the smallest MIM side at 1.0 um. Even that plate has a predicted
+spread of 0.405 %, forty times less than the 16 % for which the engine study sizes the unit. The
+unit is therefore clamped at the smallest legal plate, 1.0 um x 1.0 um, and `rsdac size` prints
+clamped = 1. At tt that plate holds 2.645 fF, and the bank's components match far better than the
+engine study assumes.
+
 ## Headroom
 
 At ss, -40 C and 1.14 V with the output at 0.3 V, the schematic cell bench puts M1's drain at
