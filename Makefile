@@ -2,6 +2,8 @@
 
 CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+FILTER_CELLS := rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf
+FILTER_NETLISTS := $(FILTER_CELLS:%=build/netlist/%.spice)
 RSDAC_SOURCES := bin/rsdac $(wildcard rsdac/*.tcl)
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
@@ -20,9 +22,13 @@ build/rtl/rs_code_table.so: rtl/rs_code_table.v
 	@test -f $@ || { echo "make: vlnggen wrote no $@"; exit 1; }
 
 # Write the cell schematics
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(FILTER_NETLISTS)
 $(NETLISTS) &: $(RSDAC_SOURCES)
 	tclsh bin/rsdac netlist -out build/netlist
+
+# Write the filter's schematics
+$(FILTER_NETLISTS) &: $(RSDAC_SOURCES)
+	tclsh bin/rsdac netlist -block rs_sclpf -out build/netlist
 
 # Draw the cell layouts
 include layout/layout.mk

@@ -13,12 +13,21 @@ namespace eval ::rsdac::netlist {
         }
     }
     variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8}
+    variable filter_cells {rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf}
+
+    # Group the filter's bank as UN at this width, which its pins follow
+    variable bank_bits 6
 }
 
-# List the cells
-proc ::rsdac::netlist::cells {} {
+# List a block's cells
+proc ::rsdac::netlist::cells {{block rs_idac8}} {
     variable cells
-    return $cells
+    variable filter_cells
+    switch -- $block {
+        rs_idac8 {return $cells}
+        rs_sclpf {return $filter_cells}
+    }
+    ::rsdac::refuse "block '$block' is not known; the blocks are rs_idac8, rs_sclpf"
 }
 
 # Give a cell's ports in order
@@ -29,6 +38,10 @@ proc ::rsdac::netlist::ports {cell} {
         rs_ref        {return {VBN VBC VSS}}
         rs_vbc        {return {VDD VBN VBC VSS}}
         rs_idac8      {return [concat {VDD VSS IREF IOUT} [select_pins]]}
+        rs_cap_unit     {return {TOP BOT}}
+        rs_trim_switch  {return {A B EN VDD VSS}}
+        rs_phase_switch {return {A B EN VDD VSS}}
+        rs_sclpf        {return [concat {VDD VSS VIN VOUT PHI1 PHI2} [trim_pins]]}
     }
     ::rsdac::refuse "unknown cell '$cell'; the cells are [cells]"
 }
@@ -42,6 +55,64 @@ proc ::rsdac::netlist::select_pins {} {
         lappend pins SEL\[$bit\]
     }
     return $pins
+}
+
+# Name the filter's TRIM pins, TRIM[10] first
+proc ::rsdac::netlist::trim_pins {} {
+    set count [llength [::rsdac::weights::nominal un $::rsdac::netlist::bank_bits]]
+    set pins {}
+    for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend pins TRIM\[$bit\]
+    }
+    return $pins
+}
+
+# List the filter's instances
+# The bank's components hang on their trim switches from the common plate,
+# and the phase switches move the plate between VIN and VOUT. Every unit and
+# every unit of C2 is its own instance of the unit cell.
+proc ::rsdac::netlist::filter_instances {params} {
+    set bits [dict get $params bank_bits]
+    if {$bits != $::rsdac::netlist::bank_bits} {
+        ::rsdac::refuse "bank_bits must be $::rsdac::netlist::bank_bits, the width of the\
+            filter's TRIM pins, not $bits"
+    }
+    set count [dict get $params c2_units]
+    if {$count < 1 || $count != int($count)} {
+        ::rsdac::refuse "c2_units must be a whole number of at least 1, not $count"
+    }
+    set lines [list "Xphase1 VIN plate PHI1 VDD VSS rs_phase_switch" \
+        "Xphase2 plate VOUT PHI2 VDD VSS rs_phase_switch"]
+    set component 0
+    foreach weight [::rsdac::weights::nominal un $bits] {
+        lappend lines "Xtrim$component plate bank$component TRIM\[$component\] VDD VSS\
+            rs_trim_switch"
+        for {set unit 1} {$unit <= $weight} {incr unit} {
+            lappend lines "Xbank${component}_$unit bank$component VSS rs_cap_unit"
+        }
+        incr component
+    }
+    for {set unit 1} {$unit <= int($count)} {incr unit} {
+        lappend lines "Xc2_$unit VOUT VSS rs_cap_unit"
+    }
+    return $lines
+}
+
+# List one switch cell's devices
+# A transmission gate with its own inverter for the pfet's gate. The
+# diffusions take the kit's schematic length on each side.
+proc ::rsdac::netlist::switch_devices {kit params kind} {
+    set p $params
+    set length [dict get $p junction_length]
+    return [list \
+        [device $kit MN A EN B VSS nfet_01v8 [dict get $p ${kind}_n_w] \
+            [dict get $p ${kind}_n_l] $length] \
+        [device $kit MP A ENB B VDD pfet_01v8 [dict get $p ${kind}_p_w] \
+            [dict get $p ${kind}_p_l] $length] \
+        [device $kit MIN ENB EN VSS VSS nfet_01v8 [dict get $p inverter_n_w] \
+            [dict get $p inverter_n_l] $length] \
+        [device $kit MIP ENB EN VDD VDD pfet_01v8 [dict get $p inverter_p_w] \
+            [dict get $p inverter_p_l] $length]]
 }
 
 # List the block's instances
@@ -76,8 +147,9 @@ proc ::rsdac::netlist::block_instances {params} {
 
 # Build one device line
 # Checks the size against the kit's smallest W and L, so that no netlist names
-# a size that the models lack.
-proc ::rsdac::netlist::device {kit name drain gate source bulk kind w l} {
+# a size that the models lack. A diffusion length gives the drain and source
+# their area and perimeter, which the kit's models need for junctions.
+proc ::rsdac::netlist::device {kit name drain gate source bulk kind w l {length {}}} {
     variable kits
     set entry [dict get $kits $kit $kind]
     set wmin [dict get $entry wmin]
@@ -88,8 +160,28 @@ proc ::rsdac::netlist::device {kit name drain gate source bulk kind w l} {
     if {$l < $lmin - 1e-9} {
         ::rsdac::refuse "$name: L = $l um is below the $kind minimum of $lmin um"
     }
-    return [format "X%s %s %s %s %s %s w=%s l=%s" $name $drain $gate $source $bulk \
+    set line [format "X%s %s %s %s %s %s w=%s l=%s" $name $drain $gate $source $bulk \
         [dict get $entry model] $w $l]
+    if {$length ne ""} {
+        set area [format %.6g [expr {$w * $length}]]
+        set perimeter [format %.6g [expr {2 * ($w + $length)}]]
+        append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    return $line
+}
+
+# Build one MIM line
+# The top plate is the capm layer and the bottom plate met3.
+proc ::rsdac::netlist::capacitor {kit name top bottom kind w l} {
+    variable kits
+    set entry [dict get $kits $kit $kind]
+    foreach {size value} [list W $w L $l] {
+        set least [dict get $entry [string tolower $size]min]
+        if {$value < $least - 1e-9} {
+            ::rsdac::refuse "$name: $size = $value um is below the $kind minimum of $least um"
+        }
+    }
+    return [format "X%s %s %s %s w=%s l=%s" $name $top $bottom [dict get $entry model] $w $l]
 }
 
 # Build one diode line from the substrate to a node
@@ -166,6 +258,19 @@ proc ::rsdac::netlist::devices {cell params} {
         rs_idac8 {
             set lines [block_instances $p]
         }
+        rs_cap_unit {
+            lappend lines [capacitor $kit C1 TOP BOT cap_mim_m3_1 \
+                [dict get $p unit_w] [dict get $p unit_l]]
+        }
+        rs_trim_switch {
+            set lines [switch_devices $kit $p trim]
+        }
+        rs_phase_switch {
+            set lines [switch_devices $kit $p phase]
+        }
+        rs_sclpf {
+            set lines [filter_instances $p]
+        }
         default {
             ports $cell
         }
@@ -180,18 +285,19 @@ proc ::rsdac::netlist::subcircuit {cell params} {
     if {![dict exists $kits $kit]} {
         ::rsdac::refuse "kit '$kit' is not known; rsdac knows [join [dict keys $kits] {, }]"
     }
+    set source [expr {$cell in [cells rs_sclpf] ? "rs_sclpf_params.tcl" : "rs_idac8_params.tcl"}]
     set text "* $cell\n"
-    append text "* Written by rsdac netlist from rsdac/rs_idac8_params.tcl; do not edit.\n"
+    append text "* Written by rsdac netlist from rsdac/$source; do not edit.\n"
     append text ".subckt $cell [join [ports $cell]]\n"
     append text [join [devices $cell $params] \n]\n
     append text ".ends $cell\n"
     return $text
 }
 
-# Write every cell into a folder
-proc ::rsdac::netlist::write {folder params {chosen {}}} {
+# Write every cell of a block into a folder
+proc ::rsdac::netlist::write {folder params {chosen {}} {block rs_idac8}} {
     if {$chosen eq ""} {
-        set chosen [cells]
+        set chosen [cells $block]
     }
 
     # Build all texts before writing, so a refusal writes nothing

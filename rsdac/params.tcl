@@ -8,12 +8,23 @@ namespace eval ::rsdac::params {
         array_columns array_rows ref_count
         antenna_row_w antenna_row_l antenna_foot_w antenna_foot_l
     }
+    variable filter_required {
+        bank_bits unit_w unit_l c2_units junction_length
+        trim_n_w trim_n_l trim_p_w trim_p_l phase_n_w phase_n_l phase_p_w phase_p_l
+        inverter_n_w inverter_n_l inverter_p_w inverter_p_l
+    }
 }
 
 # Read a parameter file
 # The file runs in a safe interpreter that knows only 'kit' and 'param', so a
-# typing error stops the read instead of running as code.
-proc ::rsdac::params::read {path} {
+# typing error stops the read instead of running as code. The block names
+# the list of parameters that the file must set.
+proc ::rsdac::params::read {path {block rs_idac8}} {
+    switch -- $block {
+        rs_idac8 {set required $::rsdac::params::required}
+        rs_sclpf {set required $::rsdac::params::filter_required}
+        default  {::rsdac::refuse "block '$block' is not known; the blocks are rs_idac8, rs_sclpf"}
+    }
     if {![file readable $path]} {
         ::rsdac::refuse "parameter file $path is missing or unreadable"
     }
@@ -37,7 +48,7 @@ proc ::rsdac::params::read {path} {
     if {![dict exists $params kit]} {
         ::rsdac::refuse "parameter file $path names no kit"
     }
-    foreach name $::rsdac::params::required {
+    foreach name $required {
         if {![dict exists $params $name]} {
             ::rsdac::refuse "parameter file $path lacks parameter $name"
         }
@@ -63,4 +74,9 @@ proc ::rsdac::params::collect {name args} {
 # Read the block's own file
 proc ::rsdac::params::block {} {
     return [read [file join $::rsdac::home rs_idac8_params.tcl]]
+}
+
+# Read the filter's own file
+proc ::rsdac::params::filter {} {
+    return [read [file join $::rsdac::home rs_sclpf_params.tcl] rs_sclpf]
 }

@@ -1,0 +1,51 @@
+# rs_sclpf filter parameters
+#
+# The netlist writer reads this file, so a size changes in one place only.
+# Sizes are in um.
+
+# Select the kit
+kit sky130
+
+# Size the bank's unit
+# rsdac size clamps the unit at the kit's smallest capm plate, since even
+# that plate matches far better than the engine study's target.
+param unit_w 1.0
+param unit_l 1.0
+
+# Group the bank
+# The UN set at N0 = 6 holds 11 components of 63 units.
+param bank_bits 6
+
+# Build C2 from the bank's unit
+# The count puts the corner at mid-code, the plate's fixed term and 32 units,
+# at fs / 50.0 in the trim bench at tt. A unit more or less moves fs / fc by
+# about 0.18.
+param c2_units 271
+
+# Give the diffusions their length
+# Each drain and source takes 0.29 um beyond the gate, as the kit's
+# schematic symbols assume, so that the junctions load the plate.
+param junction_length 0.29
+
+# Size the trim switches
+# Each trim switch sees its own component alone, at most 26 units, and the
+# least width settles it.
+param trim_n_w 0.42
+param trim_n_l 0.15
+param trim_p_w 0.42
+param trim_p_l 0.15
+
+# Size the phase switches
+# Each phase switch carries the whole bank. The width is the narrowest on a
+# 0.05 um grid that leaves phase 1 within 0.01 % of a step over the signal
+# range at ss, -40 C and 1.14 V, a tenth of the 0.1 % that a phase must meet.
+param phase_n_w 0.5
+param phase_n_l 0.15
+param phase_p_w 0.5
+param phase_p_l 0.15
+
+# Size the gate inverters
+param inverter_n_w 0.42
+param inverter_n_l 0.15
+param inverter_p_w 0.84
+param inverter_p_l 0.15

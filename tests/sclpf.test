@@ -1,0 +1,163 @@
+# Filter netlist and trim bench tests
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set filter [file join $root rsdac rs_sclpf_params.tcl]
+
+# Write a variant of the filter's parameter file
+# Each edit is a parameter name and its new value, or "" to drop the line.
+proc filter_variant {name edits} {
+    set fh [open $::filter r]
+    set text [read $fh]
+    close $fh
+    foreach {param value} $edits {
+        set pattern "(?n)^param $param \[^\n\]*\n"
+        if {![regexp $pattern $text]} {
+            error "the filter file has no parameter $param"
+        }
+        set line [expr {$value eq "" ? "" : "param $param $value\n"}]
+        regsub $pattern $text $line text
+    }
+    return [scratch_file $name.tcl $text]
+}
+
+# Read the filter's cells from a folder into a dict of cell to text
+proc filter_cells {folder} {
+    set result {}
+    foreach cell [::rsdac::netlist::cells rs_sclpf] {
+        set fh [open [file join $folder $cell.spice] r]
+        dict set result $cell [read $fh]
+        close $fh
+    }
+    return $result
+}
+
+# Count the kit devices of a cell with every instance flattened
+proc flat_devices {texts cell} {
+    set count 0
+    foreach line [split [dict get $texts $cell] \n] {
+        if {![regexp {^X\S+ } $line]} {
+            continue
+        }
+        set master [lindex $line end]
+        if {[dict exists $texts $master]} {
+            incr count [flat_devices $texts $master]
+        } elseif {[regexp {sky130_fd_pr__\S+} $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# The bank holds 63 units and C2 271, each one MIM, and each of the 13
+# switches a transmission gate and its inverter, so 334 MIMs and 52 fets.
+test filter-1 {the filter holds 386 kit devices and 347 instances} -body {
+    set out [fresh filter]
+    lassign [run netlist -block rs_sclpf -out $out] code
+    set texts [filter_cells $out]
+    list $code [flat_devices $texts rs_sclpf] \
+        [regexp -all -line {^X} [dict get $texts rs_sclpf]] \
+        [regexp -all -line {^X\S+ VOUT VSS rs_cap_unit$} [dict get $texts rs_sclpf]]
+} -result {0 386 347 271}
+
+test filter-2 {no ideal element and no m= stands in any filter cell} -body {
+    set out [fresh filter_ideal]
+    run netlist -block rs_sclpf -out $out
+    set found {}
+    dict for {cell text} [filter_cells $out] {
+        foreach line [split $text \n] {
+            if {$line eq "" || [string index $line 0] in {* .}} {
+                continue
+            }
+            if {![regexp {^X} $line] || [regexp {\mm=} $line]} {
+                lappend found $line
+            }
+        }
+    }
+    set found
+} -result {}
+
+test filter-3 {every device line of the leaf cells names a kit model} -body {
+    set out [fresh filter_models]
+    run netlist -block rs_sclpf -out $out
+    set texts [filter_cells $out]
+    set models {}
+    foreach cell {rs_cap_unit rs_trim_switch rs_phase_switch} {
+        foreach line [split [dict get $texts $cell] \n] {
+            if {[regexp {^X\S+ .* (\S+) w=} $line -> model]} {
+                lappend models $model
+            }
+        }
+    }
+    lsort -unique $models
+} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+
+test filter-4 {the filter's ports come in order, TRIM[10] first} -body {
+    set out [fresh filter_ports]
+    run netlist -block rs_sclpf -out $out
+    regexp -line {^\.subckt rs_sclpf (.*)$} [dict get [filter_cells $out] rs_sclpf] -> ports
+    set ports
+} -result {VDD VSS VIN VOUT PHI1 PHI2 TRIM[10] TRIM[9] TRIM[8] TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]}
+
+test filter-5 {each component hangs its units on its own trim switch} -body {
+    set out [fresh filter_bank]
+    run netlist -block rs_sclpf -out $out
+    set text [dict get [filter_cells $out] rs_sclpf]
+    set counts {}
+    for {set component 0} {$component < 11} {incr component} {
+        lappend counts [regexp -all -line "^Xbank${component}_\[0-9\]+ bank$component VSS rs_cap_unit\$" $text]
+    }
+    list $counts [regexp -all -line {^Xtrim[0-9]+ plate bank[0-9]+ TRIM\[[0-9]+\] VDD VSS rs_trim_switch$} $text]
+} -result {{1 2 4 7 13 26 1 2 4 1 2} 11}
+
+test filter-6 {the phase switches move the plate between VIN and VOUT} -body {
+    set out [fresh filter_phase]
+    run netlist -block rs_sclpf -out $out
+    set text [dict get [filter_cells $out] rs_sclpf]
+    list [regexp -line {^Xphase1 VIN plate PHI1 VDD VSS rs_phase_switch$} $text] \
+        [regexp -line {^Xphase2 plate VOUT PHI2 VDD VSS rs_phase_switch$} $text]
+} -result {1 1}
+
+test filter-7 {make writes the filter's netlist} -body {
+    set output [exec make -C $root -n -B all 2>@1]
+    string match "*rsdac netlist -block rs_sclpf -out build/netlist*" $output
+} -result 1
+
+test filter-rules-1 {a MIM side just under the capm minimum is refused} -body {
+    set out [fresh filter_small]
+    lassign [run netlist -block rs_sclpf -params [filter_variant small {unit_w 0.99}] -out $out] \
+        code output
+    list $code [string match "*C1: W = 0.99 um is below the cap_mim_m3_1 minimum of 1.0 um*" $output] \
+        [file exists $out]
+} -result {1 1 0}
+
+test filter-rules-2 {a phase switch just under the kit's smallest width is refused} -body {
+    lassign [run netlist -block rs_sclpf -params [filter_variant narrow {phase_n_w 0.41}] \
+        -out [fresh filter_narrow]] code output
+    list $code [string match "*MN: W = 0.41 um is below*0.42 um*" $output]
+} -result {1 1}
+
+test filter-rules-3 {a fractional C2 count is refused} -body {
+    lassign [run netlist -block rs_sclpf -params [filter_variant half {c2_units 271.5}] \
+        -out [fresh filter_half]] code output
+    list $code [string match "*c2_units must be a whole number*" $output]
+} -result {1 1}
+
+test filter-rules-4 {a bank width other than the pins' is refused} -body {
+    lassign [run netlist -block rs_sclpf -params [filter_variant wide {bank_bits 7}] \
+        -out [fresh filter_wide]] code output
+    list $code [string match "*bank_bits must be 6*" $output]
+} -result {1 1}
+
+test filter-rules-5 {a missing filter parameter is refused by name} -body {
+    lassign [run netlist -block rs_sclpf -params [filter_variant missing {c2_units ""}] \
+        -out [fresh filter_missing]] code output
+    list $code [string match "*lacks parameter c2_units*" $output]
+} -result {1 1}
+
+test filter-rules-6 {a cell of the other block is refused} -body {
+    lassign [run netlist -block rs_sclpf -cell rs_unit -out [fresh filter_other]] code output
+    list $code [string match "*not a cell of rs_sclpf*" $output]
+} -result {1 1}
+
+cleanupTests

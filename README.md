@@ -28,7 +28,8 @@ You build every netlist and layout with
 
 The netlists go to build/netlist/, the layouts to build/gds/ and the code table's d_cosim library
 to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl, which both the netlist writer and
-the Magic generators read.
+the Magic generators read. The filter's cells (rs_cap_unit, rs_trim_switch, rs_phase_switch and
+rs_sclpf) come from rsdac/rs_sclpf_params.tcl.
 
 You run the tests with
 
