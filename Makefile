@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim rtl
+.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim trim rtl
 all: netlist layout rtl
 
 # Build the code table for d_cosim
@@ -100,6 +100,11 @@ sizing-mim:
 	    -temp 27 -hand "$(MIM_HAND)" -plot build/sizing/mim.gp -image doc/sizing/mim.png
 	gnuplot build/sizing/mim.gp
 	@echo "sizing-mim: wrote doc/sizing/mim.dat and doc/sizing/mim.png"
+
+# Run the filter's trim bench at tt and 27 C
+trim: $(FILTER_NETLISTS)
+	@mkdir -p doc/sclpf
+	tclsh bin/rsdac trim -corner tt -temp 27 -folder build/trim -out doc/sclpf/trim_tt_27c.txt
 
 # Judge the block and list what is open
 signoff: all

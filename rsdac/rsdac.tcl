@@ -42,7 +42,7 @@ proc ::rsdac::options {arguments required {optional {}}} {
 }
 
 # Load the parts
-foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin expiry} {
+foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin expiry sclpf} {
     source [file join $::rsdac::home $part.tcl]
 }
 

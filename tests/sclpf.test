@@ -49,6 +49,27 @@ proc flat_devices {texts cell} {
     return $count
 }
 
+# Write the figures of a trim run's log
+# Every figure takes its value from the dict, or 1 where it names none.
+proc trim_log {name values {extra {}}} {
+    set text "Circuit: * trim run at tt, 1.2 v, 27 c\n$extra"
+    foreach figure $::rsdac::sclpf::figures {
+        set value [expr {[dict exists $values $figure] ? [dict get $values $figure] : 0.01}]
+        append text "$figure = $value\n"
+    }
+    return [scratch_file $name $text]
+}
+
+# Read the committed report of the trim run at tt
+proc committed_report {} {
+    set result {}
+    foreach {number line} [::rsdac::files::lines [file join $::root doc sclpf trim_tt_27c.txt] report] {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set result $name $value
+    }
+    return $result
+}
+
 # The bank holds 63 units and C2 271, each one MIM, and each of the 13
 # switches a transmission gate and its inverter, so 334 MIMs and 52 fets.
 test filter-1 {the filter holds 386 kit devices and 347 instances} -body {
@@ -159,5 +180,93 @@ test filter-rules-6 {a cell of the other block is refused} -body {
     lassign [run netlist -block rs_sclpf -cell rs_unit -out [fresh filter_other]] code output
     list $code [string match "*not a cell of rs_sclpf*" $output]
 } -result {1 1}
+
+test trim-read-1 {every figure of a whole log is read} -body {
+    set result [::rsdac::sclpf::read_figures [trim_log whole.log {c2_ff 718.041}]]
+    list [dict size $result] [dict get $result c2_ff]
+} -result {31 718.041}
+
+test trim-read-2 {a log without one figure is refused} -body {
+    set path [trim_log cut.log {}]
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    regsub -line {^settle_two_pct = .*\n} $text "" text
+    list [catch {::rsdac::sclpf::read_figures [scratch_file cut2.log $text]} message] \
+        [string match "*lacks settle_two_pct*" $message]
+} -result {1 1}
+
+test trim-read-3 {a garbled figure is refused} -body {
+    list [catch {::rsdac::sclpf::read_figures [trim_log garbled.log {a_mid 0.118x}]} message] \
+        [string match "*a_mid = '0.118x' is not a plain number*" $message]
+} -result {1 1}
+
+test trim-read-4 {a log with an error line is refused} -body {
+    set path [trim_log error.log {} "Error: no such vector out10\n"]
+    list [catch {::rsdac::sclpf::read_figures $path} message] [string match "*the run reports*" $message]
+} -result {1 1}
+
+test trim-read-5 {a figure printed twice is refused} -body {
+    set path [trim_log twice.log {} "c2_ff = 700\n"]
+    list [catch {::rsdac::sclpf::read_figures $path} message] [string match "*prints c2_ff twice*" $message]
+} -result {1 1}
+
+test trim-read-6 {a missing log is refused} -body {
+    list [catch {::rsdac::sclpf::read_figures [fresh absent.log]} message] \
+        [string match "*is missing*" $message]
+} -result {1 1}
+
+# Errors just inside and just past 1 % on either side, at either code
+foreach {name mid full expected} {
+    mid_high_in 0.99 0.1 0 mid_high_out 1.01 0.1 1 mid_low_in -0.99 0.1 0 mid_low_out -1.01 0.1 1
+    full_high_out 0.1 1.01 1 full_low_out 0.1 -1.01 1
+} {
+    test trim-judge-$name "a corner predicted $mid % and $full % from the transient" -body {
+        catch {::rsdac::sclpf::judge [dict create fc_mid_err_pct $mid fc_full_err_pct $full \
+            settle_one_pct 0.001 settle_two_pct 0.001]}
+    } -result $expected
+}
+
+test trim-judge-worst {the worst error is found in either order} -body {
+    list [::rsdac::sclpf::judge [dict create fc_mid_err_pct 0.5 fc_full_err_pct -0.9 \
+            settle_one_pct 0.001 settle_two_pct 0.001]] \
+        [::rsdac::sclpf::judge [dict create fc_mid_err_pct -0.9 fc_full_err_pct 0.5 \
+            settle_one_pct 0.001 settle_two_pct 0.001]]
+} -result {0.9 0.9}
+
+foreach {name one two expected} {one_in 0.099 0.001 0 one_out 0.101 0.001 1 two_out 0.001 0.101 1
+        negative -0.001 0.001 1} {
+    test trim-settle-$name "phases settling to $one % and $two %" -body {
+        catch {::rsdac::sclpf::judge [dict create fc_mid_err_pct 0.1 fc_full_err_pct 0.1 \
+            settle_one_pct $one settle_two_pct $two]}
+    } -result $expected
+}
+
+test trim-corner {a corner that the specification does not name is refused} -body {
+    lassign [run trim -corner sf -folder [fresh trim_sf]] code output
+    list $code [string match "*corner 'sf' is not known*" $output]
+} -result {1 1}
+
+# Hand check of the committed report: a unit is 2 fF/um2 x (1 + 0.15 um)^2 =
+# 2.645 fF by the kit's typical MIM parameters, and component 5 holds 25 units
+# more than component 0. The corner at mid-code is fs / (2 pi) ln(1 + C1 / C2)
+# with C1 the fixed term and components 1, 2 and 5.
+test trim-report {the committed report against a hand calculation} -body {
+    set r [committed_report]
+    set unit [expr {([dict get $r c5_ff] - [dict get $r c0_ff]) / 25.0}]
+    set c1 [expr {[dict get $r c_off_ff] + [dict get $r c1_ff] + [dict get $r c2_component_ff] \
+        + [dict get $r c5_ff]}]
+    set corner [expr {1000.0 / (2 * acos(-1)) * log(1 + $c1 / [dict get $r c2_ff])}]
+    list [format %.3f $unit] [expr {abs($c1 - [dict get $r c1_mid_ff]) < 0.01}] \
+        [expr {abs($corner / [dict get $r fc_mid_predicted_khz] - 1) < 1e-4}] \
+        [expr {abs([dict get $r c2_ff] / (271 * $unit) - 1) < 0.005}]
+} -result {2.645 1 1 1}
+
+test trim-run {the trim bench at tt predicts both corners within 1 %} -body {
+    set out [fresh trim_netlist]
+    run netlist -block rs_sclpf -out $out
+    lassign [run trim -netlist $out -folder [fresh trim_run] -out [fresh trim_run.txt]] code output
+    list $code [string match "*predicted corners within*" $output]
+} -result {0 1}
 
 cleanupTests

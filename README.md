@@ -49,6 +49,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 |---|---|---|
 | `make sizing` | runs the Pelgrom bench, fits the kit's mismatch and checks the chosen unit | doc/sizing.md |
 | `make sizing-mim` | runs the MIM Monte Carlo, fits the kit's MIM mismatch, compares it with the kit's expression and chooses the filter bank's unit | doc/sizing.md |
+| `make trim` | runs the filter's trim bench at tt and 27 C and compares the predicted corners with the transient's | doc/sclpf.md |
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
 | `make study-tail` | runs the 10,000-sample tail points and the least-DNL sweep | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
