@@ -74,7 +74,11 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - medium
      - Clamp the unit at the smallest legal size, take the step over the central 95 % of codes
        in percent of the nominal corner.
-     - Not built yet (rs_sclpf, sc_trim_step stretch row).
+     - The sizing guide clamps the MIM unit at the kit's smallest plate, 1 um square, whose
+       fitted spread of 0.405 % lies forty times below the engine study's 16 % (make
+       sizing-mim, compared with the kit's own expression within 0.1 %). The trim-step row
+       sc_trim_step comes with the filter's calibration per sample, not built yet
+       (signoff/pending).
    * - DR7
      - The uncalibrated DNL row named a plain binary assembly that the UN set does not have.
      - medium
@@ -169,7 +173,14 @@ Review of the views, faults, rs_sclpf and budget plan
      - high
      - Subtract the all-off admittance and count it once in C1, measure C2 in the same run,
        build C2 from the bank's unit cell, and print the most negative step.
-     - Not built yet (rs_sclpf, signoff/pending).
+     - The trim bench (make trim, filter guide) subtracts the all-off plate from each
+       component and counts it once as the fixed term of C1, 8.65 fF at tt and 27 C against a
+       2.645 fF unit, less the phase-1 switch's input side, which never shares its charge. It
+       measures C2 in the same run, and C2 is 271 instances of the bank's unit cell. The
+       corners predicted from these capacitances lie 0.40 % and 0.26 % above the transient's
+       at the mid and full codes, 11 components on at the latter, and 0.31 % and 0.37 % at ss
+       and -40 C. The sclpf test trim-run holds both within 1 % on every test run. The most
+       negative step comes with the calibration per sample, not built yet (signoff/pending).
    * - DR14
      - A Verilog-A model checked at 0.6 V alone hides an output conductance of the wrong size
        or sign.

@@ -10,7 +10,9 @@ Pelgrom fit of the kit.
 This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
 source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that judge the block
 after extraction, the code table that drives it, the grouping engine with its calibration, and the
-unit's sizing.
+unit's sizing. It also holds rs_sclpf at schematic level, a switched-capacitor low-pass whose corner
+a redundant bank of MIM units sets, with the fit of the kit's MIM mismatch and the filter's trim
+bench.
 
 | cell | what it is |
 |---|---|
@@ -101,5 +103,6 @@ works with an empty HOME.
 | doc/expiry.md | the expiry bench: how long a calibration table holds when the temperature moves |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
-| doc/sizing.md | the Pelgrom fit and the unit's sizes |
+| doc/sizing.md | the Pelgrom fits and the sizes of the unit and the filter bank's MIM unit |
+| doc/sclpf.md | the rs_sclpf filter: circuit, clock and corner, bank, switches and the trim bench |
 | doc/design_review.rst | the design review cases and what covers each |
