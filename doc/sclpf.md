@@ -21,10 +21,10 @@ MIM bottom plates of the bank and of C2 sit on VSS.
 | VDD | supply | 1.2 V (1.14 V to 1.26 V), for the switches' inverters and pfet wells |
 | VSS | ground | the MIM bottom plates and the nfet bodies |
 | VIN | input | signal, 0.1 V to 0.3 V |
-| VOUT | output | filtered signal on C2; a load capacitance adds to C2 |
+| VOUT | output | filtered signal on C2, to a load whose capacitance adds to C2 |
 | PHI1 | input | phase 1, high while the bank samples VIN |
-| PHI2 | input | phase 2, high while the bank shares its charge with C2; never high with PHI1 |
-| TRIM[10:0] | input | component enables, 1.2 V logic; TRIM[k] switches component k |
+| PHI2 | input | phase 2, high while the bank shares its charge with C2, never together with PHI1 |
+| TRIM[10:0] | input | component enables in 1.2 V logic, TRIM[k] for component k |
 
 | cell | what it is |
 |---|---|
@@ -52,8 +52,8 @@ The bench clocks the filter at fs = 1 MHz. Phase 1 is high from 0 ns to 450 ns o
 phase 2 from 500 ns to 950 ns, with 2 ns edges, so a gap of about 50 ns separates the phases.
 
 C2 is 271 units, which puts the corner at mid-code at fs / 50, 20.0 kHz. At that ratio C1 stays
-small against C2, so the corner follows C1 nearly in proportion: ln(1 + C1 / C2) falls short of
-C1 / C2 by 11 % with all 11 components on. At fs / 20, C2 would shrink to about 100 units and
+small against C2, so the corner follows C1 nearly in proportion. With all 11 components on,
+ln(1 + C1 / C2) falls short of C1 / C2 by 11 %. At fs / 20, C2 would shrink to about 100 units and
 the shortfall would grow to 25 %, while fs / 100 would double C2 to about 560 units to bring it to
 6 %. C2 holds 718 fF, whose kT/C noise is 76 uV rms.
 
@@ -68,7 +68,7 @@ the shortfall would grow to 25 %, while fs / 100 would double C2 to about 560 un
 The switches use the kit's standard-threshold devices at a 1.2 V supply. Neither device of a gate
 conducts well near mid-supply, so the filter works near ground, from 0.1 V to 0.3 V, where the
 nfet carries the gate. The trim bench's replica gate gives the on-resistance of one 0.42/0.15
-trim switch.
+trim switch, in the two runs that the last section names.
 
 | input level | tt, 27 C | ss, -40 C, 1.14 V |
 |---|---|---|
@@ -129,7 +129,8 @@ Phase 2 is left at 0.0001 % at ss and -40 C with the chosen width. Wider phase s
 faster past 0.7 um, where component 5's own trim switch sets the pace, and they carry more
 channel charge, which the prediction does not see (see below). The rows of 0.42, 0.45, 0.70 and 1.0 um come
 from `rsdac trim` on netlists written with phase_n_w and phase_p_w changed in a copy of the
-parameter file. The trim switches stay at the least width: each sees only its own component.
+parameter file. The trim switches stay at the least width, because each sees only its own
+component.
 
 ## Measuring the components
 
@@ -184,7 +185,7 @@ trim code is an assembly number, whose bit k turns on component k. Code 38 is th
 assembly of code 32 at six bits. At ss the larger units put the mid-code corner at fs / 51.1.
 
 The prediction lies above the transient at both codes, and the error grows with the phase
-switches' width, as the table of switch widths shows. That points to their channel charge: the ac
+switches' width, as the table of switch widths shows. That points to their channel charge. The ac
 states count the phase-1 switch's channel as plate capacitance, and the phase-2 switch hands part
 of its channel to C2 each time it opens. The bench does not separate the two. At the chosen width
 the error stays under half of the 1 % bound.
