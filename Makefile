@@ -2,12 +2,14 @@
 
 CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+FILTER_CELLS := rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf
+FILTER_NETLISTS := $(FILTER_CELLS:%=build/netlist/%.spice)
 RSDAC_SOURCES := bin/rsdac $(wildcard rsdac/*.tcl)
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing rtl xschem veriloga
+.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim trim rtl xschem veriloga
 all: netlist layout lef rtl
 
 # Build the code table for d_cosim
@@ -20,9 +22,13 @@ build/rtl/rs_code_table.so: rtl/rs_code_table.v
 	@test -f $@ || { echo "make: vlnggen wrote no $@"; exit 1; }
 
 # Write the cell schematics
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(FILTER_NETLISTS)
 $(NETLISTS) &: $(RSDAC_SOURCES)
 	tclsh bin/rsdac netlist -out build/netlist
+
+# Write the filter's schematics
+$(FILTER_NETLISTS) &: $(RSDAC_SOURCES)
+	tclsh bin/rsdac netlist -block rs_sclpf -out build/netlist
 
 # Draw the cell layouts
 include layout/layout.mk
@@ -111,6 +117,25 @@ sizing:
 	done
 	tclsh bin/rsdac size -data doc/sizing/pelgrom.dat -target $(SIZING_TARGET) -temp 27 \
 	    -check doc/sizing/pelgrom_check.dat
+
+# Fit the kit's MIM mismatch and choose the filter bank's unit
+# The hand value is the kit's own expression, sw_mm_cmim / (s + sw_cap_mim_dw)
+# = 0.47 % um / (4 um + 0.15 um) = 0.11325 % for a 4 um square plate.
+MIM_HAND := 4 0.11325
+sizing-mim:
+	@command -v gnuplot >/dev/null || { echo "sizing-mim: gnuplot is missing; install the Debian package gnuplot-nox"; exit 1; }
+	@mkdir -p build/sizing
+	tclsh bin/rsdac pelgrom -device cap_mim_m3_1 -seed 1 -jobs 2 -folder build/pelgrom_mim \
+	    -out doc/sizing/mim.dat
+	tclsh bin/rsdac size -device cap_mim_m3_1 -data doc/sizing/mim.dat -target $(SIZING_TARGET) \
+	    -temp 27 -hand "$(MIM_HAND)" -plot build/sizing/mim.gp -image doc/sizing/mim.png
+	gnuplot build/sizing/mim.gp
+	@echo "sizing-mim: wrote doc/sizing/mim.dat and doc/sizing/mim.png"
+
+# Run the filter's trim bench at tt and 27 C
+trim: $(FILTER_NETLISTS)
+	@mkdir -p doc/sclpf
+	tclsh bin/rsdac trim -corner tt -temp 27 -folder build/trim -out doc/sclpf/trim_tt_27c.txt
 
 # Judge the block and list what is open
 signoff: all

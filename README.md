@@ -10,7 +10,9 @@ Pelgrom fit of the kit.
 This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
 source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that judge the block
 after extraction, the code table that drives it, the grouping engine with its calibration, the
-unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model.
+unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model. It also holds
+rs_sclpf at schematic level, a switched-capacitor low-pass whose corner a redundant bank of MIM
+units sets, with the fit of the kit's MIM mismatch and the filter's trim bench.
 
 | cell | what it is |
 |---|---|
@@ -28,8 +30,10 @@ You build every netlist and layout with
 
 The netlists go to build/netlist/, the layouts to build/gds/, the LEF abstract to build/lef/ and
 the code table's d_cosim library to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl,
-which both the netlist writer and the Magic generators read. `rsdac help` lists every subcommand
-of the tool with its options and their defaults, and `rsdac SUBCOMMAND -help` gives one.
+which both the netlist writer and the Magic generators read. The filter's cells (rs_cap_unit,
+rs_trim_switch, rs_phase_switch and rs_sclpf) come from rsdac/rs_sclpf_params.tcl. `rsdac help`
+lists every subcommand of the tool with its options and their defaults, and `rsdac SUBCOMMAND
+-help` gives one.
 
 You run the tests with
 
@@ -49,6 +53,8 @@ PYTHON=path/to/python` uses it and builds nothing.
 | command | what it does | guide |
 |---|---|---|
 | `make sizing` | runs the Pelgrom bench, fits the kit's mismatch and checks the chosen unit | doc/sizing.md |
+| `make sizing-mim` | runs the MIM Monte Carlo, fits the kit's MIM mismatch, compares it with the kit's expression and chooses the filter bank's unit | doc/sizing.md |
+| `make trim` | runs the filter's trim bench at tt and 27 C and compares the predicted corners with the transient's | doc/sclpf.md |
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
 | `make study-tail` | runs the 10,000-sample tail points and the least-DNL sweep | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
@@ -86,7 +92,7 @@ failure is on the pending list.
 | tool | used for |
 |---|---|
 | tclsh 8.6 with tcltest | rsdac and its tests |
-| gnuplot | the plots of the studies and the placement map, outside `make test` |
+| gnuplot | the plots of the studies, the MIM fit and the placement map, outside `make test` |
 | Python 3.11 with numpy and pytest | the independent check in tests/check |
 | Magic 8.3 | drawing the layouts, and the guard-ring and antenna checks |
 | ngspice 45 | the benches in benches/, and vlnggen, which builds the code table for d_cosim |
@@ -113,5 +119,6 @@ works with an empty HOME.
 | doc/views.md | the xschem symbol and testbench, the LEF abstract and the Verilog-A model |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
-| doc/sizing.md | the Pelgrom fit and the unit's sizes |
+| doc/sizing.md | the Pelgrom fits and the sizes of the unit and the filter bank's MIM unit |
+| doc/sclpf.md | the rs_sclpf filter: circuit, clock and corner, bank, switches and the trim bench |
 | doc/design_review.rst | the design review cases and what covers each |
