@@ -13,6 +13,13 @@ mirror's would, so it cannot pull the pin past VDD. The block's VSS returns thro
 that measures the total. One deck runs an operating point at IOUT = 0.6 V and then a dc sweep of
 IOUT from 0.3 V to 0.9 V in 50 mV steps, so that the models load once.
 
+Two settings keep the run short. The deck holds one event-driven node, a digital pull-down on a
+net of its own, because ngspice then solves each point of the sweep from the one before. Without
+one, under the HSPICE compatibility that signoff sets, every point starts afresh with gmin
+stepping. A point solved from its neighbour stops further from the exact current, so the deck
+tightens reltol to 1e-5. `option noopiter` skips the direct Newton attempt of the operating
+point, which failed here every time before gmin stepping took over.
+
 | figure | meaning | row and limit |
 |---|---|---|
 | ifs_ua | full scale, the current into IOUT at 0.6 V | fs_current, 22.95 uA to 28.05 uA |
@@ -26,29 +33,34 @@ You run the bench alone with
 
 ## Results
 
-The table comes from `signoff run signoff/rs_idac8.toml` on the block as committed with this
-guide, 40 samples at each corner and temperature.
+The table comes from the clean-clone CI run of commit 43b344f, `signoff run
+signoff/rs_idac8.toml` on the block with its antenna diodes, 40 samples at each corner and
+temperature.
 
 | corner | full scale, least (uA) | mean | greatest | supply, mean (uA) | greatest | compliance, mean (%) | greatest |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | 24.70 | 25.57 | 26.66 | 27.04 | 28.16 | 0.183 | 0.193 |
-| tt, 85 C | 25.82 | 26.56 | 27.44 | 28.17 | 29.09 | 0.225 | 0.233 |
-| ss, -40 C | 24.56 | 25.45 | 26.54 | 26.69 | 27.80 | 0.118 | 0.134 |
-| ss, 85 C | 25.82 | 26.55 | 27.43 | 28.15 | 29.05 | 0.154 | 0.160 |
-| ff, -40 C | 24.80 | 25.68 | 26.79 | 27.24 | 28.38 | 0.261 | 0.271 |
-| ff, 85 C | 25.78 | 26.53 | 27.42 | 28.15 | 29.07 | 0.293 | 0.303 |
+| tt, -40 C | 24.35 | 25.45 | 26.90 | 26.93 | 28.39 | 0.182 | 0.195 |
+| tt, 85 C | 25.54 | 26.46 | 27.66 | 28.09 | 29.30 | 0.224 | 0.236 |
+| ss, -40 C | 24.23 | 25.33 | 26.72 | 26.57 | 27.96 | 0.117 | 0.139 |
+| ss, 85 C | 25.54 | 26.46 | 27.62 | 28.07 | 29.25 | 0.154 | 0.163 |
+| ff, -40 C | 24.44 | 25.56 | 27.05 | 27.14 | 28.64 | 0.260 | 0.276 |
+| ff, 85 C | 25.50 | 26.43 | 27.65 | 28.07 | 29.31 | 0.293 | 0.307 |
 
 | row | limit | result |
 |---|---|---|
-| fs_current | 22.95 uA to 28.05 uA | met, 24.56 uA at ss and -40 C to 27.44 uA at tt and 85 C |
-| supply_current | at most 40 uA | met, 29.09 uA at worst |
-| compliance | at most 2 % | met, 0.30 % at worst, ff and 85 C |
+| fs_current | 22.95 uA to 28.05 uA | met, 24.23 uA at ss and -40 C to 27.66 uA at tt and 85 C |
+| supply_current | at most 40 uA | met, 29.31 uA at worst |
+| compliance | at most 2 % | met, 0.31 % at worst, ff and 85 C |
+| fs_current_ss_cold | 22.95 uA to 28.05 uA, first 13 samples at ss and -40 C | met |
+| compliance_ss_cold | at most 2 %, first 8 samples at ss and -40 C | met |
 
-The upper end of full scale lies 0.61 uA from its limit at 85 C, and the lower end 1.61 uA from
-its limit at -40 C. Mismatch moves the mean up. Without mismatch full scale is 24.79 uA to 26.13 uA,
-against means of 25.45 uA to 26.56 uA over the samples, because a unit in weak inversion gains
-more current from a low threshold than it loses from a high one. The spread over the 40 samples
-is about 0.44 uA rms at -40 C and 0.36 uA at 85 C.
+The upper end of full scale lies 0.39 uA from its limit at 85 C, and the lower end 1.28 uA from
+its limit at -40 C. Mismatch moves the mean up. Without mismatch full scale is 24.79 uA to
+26.13 uA, against means of 25.33 uA to 26.46 uA over the samples, because a unit in weak
+inversion gains more current from a low threshold than it loses from a high one. The spread
+over the 40 samples of a corner is about 0.6 uA rms at -40 C and 0.5 uA at 85 C. The block with
+its antenna diodes draws other mismatch for the same seeds than the block before, whose spread
+was 0.44 uA and 0.36 uA rms, because its extraction numbers the devices differently.
 
 ## Crossings
 
@@ -90,46 +102,74 @@ so each copy carries about 79 nA.
 ## Faults
 
 The three dc faults are planted in copies by patches on the parameter file, and the copies'
-netlists and layouts are rebuilt. Each entry runs its row on all 240 samples. The results below
-come from `signoff run signoff/rs_idac8.toml --only faults` on this guide's design, before the
-entries were made release-only.
+netlists and layouts are rebuilt. On every landing each entry runs a row of the first samples at
+ss and -40 C, where the cut cascode fails most often. A row takes a count of samples, not chosen
+ones, so each count comes from a run of the patched copy over the whole row. The records below
+are `signoff sim signoff/rs_idac8.toml dc --samples 40 --at temp=-40,85` on each patched copy of
+the design as committed with this guide, 240 runs each.
 
-| entry | patch | row | result |
+| patch | full scale, 240 runs | compliance, 240 runs | failing samples at ss and -40 C |
 |---|---|---|---|
-| bias_ref_double | reference devices 0.84 um wide instead of 0.42 um | fs_current | caught, 13.89 uA to 19.14 uA, all 240 samples outside |
-| cascode_l_min | the unit's M2 at L = 0.15 um | compliance | caught, 3.46 % at ss, -40 C, 23 samples outside |
-| cascode_l_min_fs | the same patch | fs_current | caught, 21.95 uA at ss, -40 C, 9 samples outside |
+| bias_ref_double: reference devices 0.84 um wide instead of 0.42 um | 13.85 uA to 19.49 uA, all 240 outside | 0.107 % to 0.342 %, none outside | full scale: all 40 |
+| cascode_l_min: the unit's M2 at L = 0.15 um | 22.26 uA to 27.51 uA, 8 outside, all at ss and -40 C | 0.475 % to 2.947 %, 21 outside, 17 of them at ss and -40 C | full scale: 3, 8, 13, 24, 25, 28, 30, 32; compliance: 3, 5, 7, 8, 10, 13, 21, 24, 25, 27, 28, 30, 32, 33, 34, 35, 38 |
+
+| entry | row | samples | failing samples in the row |
+|---|---|---|---|
+| bias_ref_double_ss_cold | fs_current_ss_cold | 13 | all 13 |
+| cascode_l_min_ss_cold | compliance_ss_cold | 8 | 3, 5, 7 and 8 |
+| cascode_l_min_fs_ss_cold | fs_current_ss_cold | 13 | 3, 8 and 13 |
+| bias_ref_double | fs_current, at a release | 240 | all 240 |
+| cascode_l_min | compliance, at a release | 240 | 21 |
+| cascode_l_min_fs | fs_current, at a release | 240 | 8 |
+
+Each small row holds at least two failing samples, as the design review's DR11 asks, since a
+row of a few samples could miss a fault that shows in only some of them. The failing samples
+follow from the mismatch that the extraction draws, so a change of the layout that renumbers
+the devices moves them. Run the two records again after such a change and set the counts from
+them. On the block before its antenna diodes, the cut cascode failed full scale at samples 5,
+6, 10 and 11 of the first 11 instead.
 
 Both cascode entries are caught through mismatch. Without it, at 27 C the short cascode gives
 compliance of 0.66 % to 1.54 % and full scale of 25.08 uA to 25.90 uA, both inside their limits,
-which agrees with the sizing guide's finding that compliance stays under 2 % in a single unit. With it, the short cascode's own
-spread lifts the worst samples past both limits.
-
-signoff's fault runner takes an entry's 240 runs one after another. Each entry took about 53
-minutes on the eight-core machine, and a clean copy's rows run once more after them, so the
-three entries are marked release = true and run only with `signoff run --release`. They stay
-listed in signoff/pending.
+which agrees with the sizing guide's finding that compliance stays under 2 % in a single unit.
+With it, the short cascode's own spread lifts the worst samples past both limits.
 
 ## Run time
 
-One dc run of the extracted block with mismatch, timed with ngspice's own clock under the
-settings that signoff writes, on an otherwise idle machine:
+One dc run of the extracted block with mismatch, on an idle core. The whole run comes from
+`signoff sim signoff/rs_idac8.toml dc --corner tt --samples 2 --at temp=-40 -j 1` on an
+otherwise idle machine, and the parts from ngspice's own clock in a run of the same deck:
 
 | part | time |
 |---|---|
-| the kit's models alone, with one resistor | 0.15 s to 0.24 s |
-| set-up of the block, its mismatch and the models | 2.1 s to 2.4 s |
-| operating point | 0.6 s to 0.8 s |
-| the 13-point sweep | 10 s to 16 s |
-| the whole run | 12.9 s to 18.7 s |
+| reading the deck, the kit's models and the block | about 2.0 s |
+| operating point | about 0.5 s |
+| the 13-point sweep | about 0.3 s |
+| the whole run | 2.8 s |
 
-Every point of the sweep falls back on gmin stepping. That happens with mismatch on under the
-kit's compatibility mode, ngbehavior=hsa, which signoff sets. Without mismatch, or without that
-mode, all but the first one or two solve directly, but without the mode the set-up takes about
-10 s. KLU, which the
-configuration sets, halves the run.
+The earlier deck, without the event-driven node and noopiter, solved every point of the sweep
+by gmin stepping and took 9.1 s for the same run, and 12.9 s to 18.7 s in the runs recorded
+before. Both decks ran on the extracted netlist, header and sample of one signoff run (tt,
+-40 C, sample 1, on the block before its antenna diodes):
 
-Inside `signoff run` on eight cores, the 240 dc runs took 517 s of wall time, 67 core-minutes
-against the 32 in the architecture's budget, and the whole sign-off took 9 min 15 s. The
-architecture's figure assumed 8 s a run. The whole .ci/run on a clean clone of the commit that
-added this guide took 504 s, of which the spec rows took 399 s.
+| figure | earlier deck | present deck |
+|---|---|---|
+| ifs_ua | 25.179037090 | 25.179037090 |
+| itotal_ua | 26.614754072 | 26.614754072 |
+| fs_var_pct | 0.17873038562 | 0.17873036365 |
+| fs_high_ua | 25.181851206 | 25.181851201 |
+
+On the block with its antenna diodes, the earlier deck ran under `signoff sim` on two more
+samples, and the present deck's figures of the same samples come from the CI run above.
+
+| sample | figure | earlier deck | present deck |
+|---|---|---|---|
+| ss, -40 C, sample 24 | ifs_ua | 25.738244 | 25.738244 |
+| ss, -40 C, sample 24 | itotal_ua | 26.9788608 | 26.9788608 |
+| ss, -40 C, sample 24 | fs_var_pct | 0.10040841 | 0.100408409 |
+| tt, 85 C, sample 3 | ifs_ua | 26.7652332 | 26.7652332 |
+| tt, 85 C, sample 3 | itotal_ua | 28.3366974 | 28.3366974 |
+| tt, 85 C, sample 3 | fs_var_pct | 0.23631318 | 0.236313039 |
+
+Every figure agrees within 0.0000002 %, against the 0.01 % by which the cheaper deck was to
+agree.

@@ -8,10 +8,12 @@ use its result to decide when to recalibrate.
 
 ## Recalibration
 
-Recalibrate the block whenever its temperature has moved by more than 25 C since the table was
-made. Within 25 C every table of the 120 samples below kept its largest |DNL| at 0.41 LSB or
-less. At 37.5 C, 11 of the 120 samples passed 0.5 LSB. The table_expiry row holds the 25 C
-figure at every sign-off.
+Recalibrate the block whenever its temperature has moved by more than 12.5 C since the table was
+made. Within 12.5 C every table of the 120 samples below kept its largest |DNL| at 0.28 LSB or
+less. Within 25 C, 117 of the 120 samples held 0.5 LSB, and three reached 0.505 LSB to
+0.513 LSB: sample 17 at tt and ff and sample 38 at ss. The table_expiry row holds the 25 C
+figure at every sign-off, and it is listed as unmet in signoff/pending until a calibration that
+allows for the drift of the component errors brings those samples back under 0.5 LSB.
 
 ## The bench
 
@@ -27,17 +29,22 @@ for each temperature where a table was made.
 
 The sweep sets the temperature itself, so the corner's own temperature takes no part in a run.
 Each run is one mismatch sample with the seed of the lin bench's sample of the same number. The
-sign-off runs the bench on 40 samples at tt only, since ss and ff would add about 10 minutes to a
-CI run that must end inside the hour. The results below cover all three corners. The 11 samples
-that hold only 25 C are samples 28, 36, 39 and 40 at each corner, except sample 36 at ss, and
-the worst figure of each row falls at tt.
+sign-off runs the bench on 40 samples at each of tt, ss and ff on every landing.
+
+The post script refuses a states file that does not hold all 11 temperatures from -40 C to 85 C,
+each with its 16 states in order. A nested dc sweep that fails at one temperature leaves the
+whole blocks before it, and such a file would otherwise give the figures of a shorter sweep.
 
 | figure | row | definition |
 |---|---|---|
 | dnl_within_lsb | table_expiry, at most 0.5 LSB | the largest \|DNL\| of any table used at most 25 C from where it was made |
-| hold_c | table_hold, printed | the largest change of temperature up to which every table of the sample keeps 0.5 LSB, or 125 C when none fails |
-| dnl_far_lsb | table_far, printed | the largest \|DNL\| of the table made at -40 C and used at 85 C, or the reverse |
+| hold_c | table_hold, printed, at least 25 C | the largest change of temperature up to which every table of the sample keeps 0.5 LSB, or 125 C when none fails |
+| dnl_far_lsb | table_far, printed, at most 2 LSB | the largest \|DNL\| of the table made at -40 C and used at 85 C, or the reverse |
 | dnl_fresh_lsb | none | the largest \|DNL\| of a table at its own temperature |
+
+The two printed rows carry a bound only so that signoff headlines their worst run, and they
+gate nothing. table_hold's bound is the recalibration interval above, and table_far's is 2 LSB,
+against the 7 LSB of the block without calibration.
 
 DNL is taken over the central 95 % of codes with the end-point LSB, as on the lin bench. A
 code's level is predicted as the sum of its assembly's component currents, which the lin bench's
@@ -45,35 +52,37 @@ superposition row holds within 0.0148 LSB of the swept levels at -40 C and 85 C.
 
 ## Results
 
-The results come from `signoff sim signoff/rs_idac8.toml expiry --samples 40`, 40 samples at each
-of tt, ss and ff, on the design as committed with this guide. The table below was made from its
-run folders with `tclsh benches/expiry_table.tcl build/signoff/rs_idac8.sim.expiry/spec/expiry`.
-A sample counts in the last column when any of its tables passes 0.5 LSB at that change.
+The results come from the clean-clone CI run of commit 43b344f, `signoff run
+signoff/rs_idac8.toml`, 40 samples at each of tt, ss and ff on the block with its antenna
+diodes. The table below was made from its run folders with `tclsh benches/expiry_table.tcl
+build/signoff/rs_idac8/spec/expiry`. A sample counts in the last column when any of its tables
+passes 0.5 LSB at that change.
 
 | change of temperature | largest \|DNL\| | where, made and used | samples past 0.5 LSB |
 |---|---|---|---|
-| 0.0 C | 0.1593 LSB | ff sample 3, 47.5 C to 47.5 C | 0 of 120 |
-| 12.5 C | 0.2184 LSB | tt sample 36, -40.0 C to -27.5 C | 0 of 120 |
-| 25.0 C | 0.4091 LSB | tt sample 36, -15.0 C to -40.0 C | 0 of 120 |
-| 37.5 C | 0.5772 LSB | tt sample 36, -40.0 C to -2.5 C | 11 of 120 |
-| 50.0 C | 0.7364 LSB | tt sample 36, -40.0 C to 10.0 C | 13 of 120 |
-| 62.5 C | 0.8869 LSB | tt sample 36, -40.0 C to 22.5 C | 32 of 120 |
-| 75.0 C | 1.0308 LSB | tt sample 36, -40.0 C to 35.0 C | 53 of 120 |
-| 87.5 C | 1.1696 LSB | tt sample 36, -40.0 C to 47.5 C | 67 of 120 |
-| 100.0 C | 1.3041 LSB | tt sample 36, -40.0 C to 60.0 C | 80 of 120 |
-| 112.5 C | 1.4477 LSB | ss sample 39, 72.5 C to -40.0 C | 94 of 120 |
-| 125.0 C | 1.5906 LSB | tt sample 40, 85.0 C to -40.0 C | 104 of 120 |
+| 0.0 C | 0.2511 LSB | ss sample 38, -2.5 C to -2.5 C | 0 of 120 |
+| 12.5 C | 0.2802 LSB | tt sample 38, -27.5 C to -40.0 C | 0 of 120 |
+| 25.0 C | 0.5134 LSB | tt sample 17, -15.0 C to -40.0 C | 3 of 120 |
+| 37.5 C | 0.7199 LSB | ss sample 38, -40.0 C to -2.5 C | 23 of 120 |
+| 50.0 C | 0.9813 LSB | ff sample 38, 10.0 C to -40.0 C | 35 of 120 |
+| 62.5 C | 1.0994 LSB | ss sample 38, -40.0 C to 22.5 C | 65 of 120 |
+| 75.0 C | 1.2714 LSB | ss sample 38, -40.0 C to 35.0 C | 79 of 120 |
+| 87.5 C | 1.4542 LSB | ff sample 17, 47.5 C to -40.0 C | 85 of 120 |
+| 100.0 C | 1.5921 LSB | ss sample 38, -40.0 C to 60.0 C | 93 of 120 |
+| 112.5 C | 1.7432 LSB | ss sample 38, -40.0 C to 72.5 C | 101 of 120 |
+| 125.0 C | 1.8894 LSB | ss sample 38, -40.0 C to 85.0 C | 106 of 120 |
 
 | row | limit | result |
 |---|---|---|
-| table_expiry | at most 0.5 LSB, every sample | met, 0.409 LSB at worst, tt sample 36 |
-| table_hold | printed | 25 C to 125 C, 25 C for 11 samples |
-| table_far | printed | 0.34 LSB to 1.59 LSB |
+| table_expiry | at most 0.5 LSB, every sample | missed, 0.513 LSB at worst, tt sample 17, 3 samples past the limit (signoff/pending) |
+| table_hold | printed, at least 25 C | 12.5 C to 125 C, 12.5 C for the same 3 samples and 25 C for 20 |
+| table_far | printed, at most 2 LSB | 0.28 LSB to 1.89 LSB |
 
-The error grows almost linearly with the change. In tt sample 36 the 117-unit component is
-3.50 units low at -40 C and 2.82 units low at 85 C, and the 59-unit component 1.92 and 1.57
-units high. The worst step is from code 127, which takes every component but the 117-unit one,
-to code 128, which takes it, so that step carries the difference of the two drifts.
+The error grows almost linearly with the change, and it is largest where a table made warm is
+used cold, since mismatch grows as the die cools. The worst steps are those where the table
+switches a large component, such as codes 119 to 120 in tt sample 17, so that step carries the
+difference of the components' drifts. Before its antenna diodes the block drew other mismatch
+for the same seeds, and there the worst table within 25 C reached 0.409 LSB.
 
 ## Cross-checks
 
@@ -90,31 +99,40 @@ sources, and compares them with the sweep. You run it with
 | tt sample 36 | made at -15 C, used at -40 C | \|DNL\| at codes 127 and 128 | 0.4091 LSB | 0.4091 LSB |
 | ss sample 28 | made at 85 C, used at -40 C | the 15 component currents | | within 0.0001 LSB |
 | ss sample 28 | made at 85 C, used at -40 C | \|DNL\| at codes 126 and 127 | 1.5013 LSB | 1.5013 LSB |
+| tt sample 17, block with antenna diodes | made at -15 C, used at -40 C | the 15 component currents | | within 0.0000 LSB |
+| tt sample 17, block with antenna diodes | made at -15 C, used at -40 C | \|DNL\| at codes 119 and 120 | 0.5134 LSB | 0.5134 LSB |
 
 The operating points are separate runs at a fixed temperature, so they also confirm that a
 temperature set by the sweep gives the same currents as one set by the deck.
 
-The components at -40 C and 85 C also match those that the lin bench measured by transient at the
-same samples, in the CI run of the same design. They agree within 0.0001 LSB at tt samples 1
-and 36 at both temperatures, and within 0.0060 LSB at ss sample 24 at -40 C, where the lin
-bench's settling leaves the 117-unit component slightly low. The two benches therefore draw the
-same mismatch for the same sample.
+On the block before its antenna diodes, the components at -40 C and 85 C also matched those
+that the lin bench then measured by transient at the same samples. They agreed within
+0.0001 LSB at tt samples 1 and 36 at both temperatures, and within 0.0060 LSB at ss sample 24
+at -40 C, where that bench's settling left the 117-unit component slightly low. The two benches
+therefore draw the same mismatch for the same sample. The lin bench now measures its
+components by a dc sweep of the same states.
 
 ## Run time
 
-Under the HSPICE compatibility that signoff sets, ngspice solves each point of a dc sweep as a
-fresh operating point from its junction guesses, and the direct Newton attempt failed at every
-point here before gmin stepping took over. The deck sets `option noopiter`, which skips that
-attempt. A 16-point sweep fell from 9.5 s to 3 s with the same currents to every digit written.
+The deck holds one event-driven node, a digital pull-down on a net of its own, because ngspice
+then solves each point of the sweep from the one before and only the first point of each
+temperature afresh. Without one, under the HSPICE compatibility that signoff sets, all 176
+points start afresh with gmin stepping. A point solved from its neighbour stops up to
+0.0016 LSB from the exact current at the default reltol, so the sweep runs at 1e-5.
+`option noopiter` skips the direct Newton attempt at each fresh point.
 
-A run then takes 27 s to 76 s from its deck to the end of its post script, 43 s on average,
-while eight run at once on eight cores. The 120 runs of the results above took 11 min 7 s,
-the extraction included.
+On an idle core a run took 34.0 s before these settings and takes 12.6 s now, from `signoff sim
+signoff/rs_idac8.toml expiry --corner tt --samples 2 -j 1` on an otherwise idle machine, 25.1 s
+for both runs with their post scripts. Both decks ran on the extracted netlist, header and sample
+of one signoff run (tt, sample 1, on the block before its antenna diodes). The 11 x 11 matrices
+agree within 0.000001 LSB, and the printed figures are dnl_within_lsb 0.119891 LSB, dnl_far_lsb
+0.542062 and 0.542063 LSB, and hold_c 112.5 C in both. On the block with its antenna diodes, the
+earlier deck ran under `signoff sim` at ss, samples 1 and 2, and its matrices agree with those of
+the CI run above within 0.000003 LSB.
 
 ## What is open
 
 | item | state |
 |---|---|
 | datasheet | the 25 C recalibration interval goes into the datasheet, which is not written yet (signoff/pending) |
-| corners | the sign-off runs the bench at tt only, and the results above at ss and ff come from `signoff sim` |
 | crossings | the expiry bench has not run at the crossings (signoff/pending) |
