@@ -9,7 +9,8 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_READY := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim trim rtl xschem veriloga
+.PHONY: all netlist test signoff clean check-calibration sizing sizing-mim trim rtl xschem veriloga \
+	mc200 mc200-summary
 all: netlist layout lef rtl
 
 # Build the code table for d_cosim
@@ -136,6 +137,32 @@ sizing-mim:
 trim: $(FILTER_NETLISTS)
 	@mkdir -p doc/sclpf
 	tclsh bin/rsdac trim -corner tt -temp 27 -folder build/trim -out doc/sclpf/trim_tt_27c.txt
+
+# Run the lin and dc benches on 200 samples at tt and 27 C
+# The 400 runs take about 50 core-minutes on MC200_JOBS cores and stay out
+# of CI. signoff sim empties its folder first, so the commit that the runs
+# are made from is kept beside it. A failed run is left to mc-summary, which
+# refuses the folder and names the run.
+MC200_JOBS ?= 3
+MC200_SAMPLES := 200
+MC200_COMMAND := signoff sim signoff/rs_idac8.toml lin dc --corner tt --samples $(MC200_SAMPLES) \
+    --at temp=27 -j $(MC200_JOBS) --out build/mc200
+GNUPLOT_CHECK = @command -v gnuplot >/dev/null || { echo "$@: gnuplot is missing; install the Debian package gnuplot-nox"; exit 1; }
+mc200: all
+	$(GNUPLOT_CHECK)
+	git describe --always --dirty --abbrev=7 >build/mc200.commit
+	$(MC200_COMMAND) >build/mc200.log 2>&1 || echo "mc200: signoff sim exited with $$?; see build/mc200.log"
+	$(MAKE) --no-print-directory mc200-summary
+
+# Summarise the 200 samples and draw their plots
+# This redraws doc/mc200 from the runs that make mc200 left in build/mc200.
+mc200-summary:
+	$(GNUPLOT_CHECK)
+	tclsh bin/rsdac mc-summary -runs build/mc200/spec -samples $(MC200_SAMPLES) \
+	    -commit "$$(cat build/mc200.commit)" -command "$(MC200_COMMAND)" \
+	    -plots build/mc200/plots -out doc/mc200
+	gnuplot build/mc200/plots/mc200.gp
+	@echo "mc200-summary: wrote doc/mc200"
 
 # Judge the block and list what is open
 signoff: all
