@@ -214,3 +214,68 @@ proc ::rsdac::expiry::judge_run {path within {expected {}}} {
     set rows [matrix $blocks]
     return [list [summary $temperatures $rows $within] $temperatures $rows]
 }
+
+# Gather the worst table at each change of temperature
+# folder holds one run folder a sample, each with the matrix that
+# expiry-figures wrote. Gives the count of runs and, for each change in C
+# in rising order, the largest |DNL|, its run, where its table was made and
+# used, and the count of runs with a table past the limit at that change.
+proc ::rsdac::expiry::table {folder} {
+    variable limit
+    set folders [lsort -dictionary [glob -nocomplain -type d [file join $folder *]]]
+    if {![llength $folders]} {
+        ::rsdac::refuse "$folder holds no run folders"
+    }
+    set worst {}
+    set failing {}
+    foreach run $folders {
+        set path [file join $run expiry_matrix.txt]
+        if {![file isfile $path]} {
+            ::rsdac::refuse "$run holds no expiry_matrix.txt"
+        }
+        set fh [open $path r]
+        set lines [lmap line [split [string trim [read $fh]] \n] {
+            expr {[string index $line 0] eq "#" ? [continue] : $line}
+        }]
+        close $fh
+        set head [lindex $lines 0]
+        if {[lindex $head 0] ne "used"} {
+            ::rsdac::refuse "$path begins '$head', not the temperatures where the tables are used"
+        }
+        set used [lrange $head 1 end]
+
+        # Keep the worst table at each change
+        set broken {}
+        foreach line [lrange $lines 1 end] {
+            set made [lindex $line 0]
+            if {[llength $line] != [llength $used] + 1} {
+                ::rsdac::refuse "$path holds '$line', which is no row of numbers"
+            }
+            foreach temperature $used dnl [lrange $line 1 end] {
+                if {![string is double -strict $dnl] || ![string is double -strict $temperature]
+                        || ![string is double -strict $made]} {
+                    ::rsdac::refuse "$path holds '$line', which is no row of numbers"
+                }
+                set change [format %.1f [expr {abs($temperature - $made)}]]
+                if {![dict exists $worst $change] || $dnl > [lindex [dict get $worst $change] 0]} {
+                    dict set worst $change [list $dnl [file tail $run] $made $temperature]
+                }
+                if {$dnl > $limit} {
+                    dict set broken $change 1
+                }
+            }
+        }
+        foreach change [dict keys $broken] {
+            dict incr failing $change
+        }
+    }
+
+    # List the changes in rising order
+    set rows {}
+    foreach change [lsort -real [dict keys $worst]] {
+        lassign [dict get $worst $change] dnl run made used
+        lappend rows [dict create change $change dnl $dnl run $run made $made used $used \
+            failing [expr {[dict exists $failing $change] ? [dict get $failing $change] : 0}]]
+    }
+    return [list [llength $folders] $rows]
+}

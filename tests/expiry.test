@@ -337,4 +337,20 @@ test expiry-table-refuse-3 {a folder without runs is refused} -body {
     list $code [string match "*holds no run folders*" $output]
 } -result {1 1}
 
+test expiry-table-refuse-4 {a matrix without its temperatures of use is refused} -body {
+    set folder [fresh table_headless]
+    file mkdir [file join $folder tt_sample_1]
+    set fh [open [file join $folder tt_sample_1 expiry_matrix.txt] w]
+    puts -nonewline $fh "# matrix\n-40.0 0.01 0.3\n-27.5 0.02 0.03\n"
+    close $fh
+    lassign [summary_run $folder] code output
+    list $code [string match "*begins '-40.0 0.01 0.3', not the temperatures where the tables are used*" $output]
+} -result {1 1}
+
+test expiry-table-refuse-5 {a matrix row of the wrong length is refused} -body {
+    set folder [matrix_folder table_short [list tt_sample_1 "-40.0 0.01\n-27.5 0.02 0.03\n"]]
+    lassign [summary_run $folder] code output
+    list $code [string match "*holds '-40.0 0.01', which is no row of numbers*" $output]
+} -result {1 1}
+
 cleanupTests
