@@ -8,10 +8,13 @@ use its result to decide when to recalibrate.
 
 ## Recalibration
 
-Recalibrate the block whenever its temperature has moved by more than 25 C since the table was
-made. Within 25 C every table of the 120 samples below kept its largest |DNL| at 0.41 LSB or
-less. At 37.5 C, 11 of the 120 samples passed 0.5 LSB. The table_expiry row holds the 25 C
-figure at every sign-off.
+Recalibrate the block whenever its temperature has moved by more than 12.5 C since the table was
+made. In the clean-clone sign-off of commit 405f9d7, on the block with its antenna diodes, every
+table of the 120 samples kept its largest |DNL| at 0.280 LSB or less within 12.5 C, and 3 of the
+120 passed 0.5 LSB within 25 C, up to 0.513 LSB at tt sample 17. The table_expiry row judges the
+25 C figure at every sign-off, and the pending list holds it as unmet. The results below come from
+an earlier run, before the antenna diodes, which drew other mismatch. The datasheet gives the
+whole table of the later run.
 
 ## The bench
 
@@ -115,6 +118,6 @@ the extraction included.
 
 | item | state |
 |---|---|
-| datasheet | the 25 C recalibration interval goes into the datasheet, which is not written yet (signoff/pending) |
+| table_expiry | 3 of 120 samples pass 0.5 LSB within 25 C in the latest sign-off, so the interval is 12.5 C (signoff/pending) |
 | corners | the sign-off runs the bench at tt only, and the results above at ss and ff come from `signoff sim` |
 | crossings | the expiry bench has not run at the crossings (signoff/pending) |

@@ -1,15 +1,16 @@
 # rs_idac8 views
 
-rs_idac8 comes with three views for the chip around it. The xschem symbol places the block in a
-schematic, the LEF abstract lets a router wire it into a chip, and the Verilog-A model stands in
-for it when you simulate a system. Each view is built from the same sources as the block and
-checked against it.
+rs_idac8 comes with four views for the chip around it. The xschem symbol places the block in a
+schematic, the LEF abstract lets a router wire it into a chip, the Verilog-A model stands in for
+it when you simulate a system, and the datasheet gives its pins, conditions and measured figures.
+Each view is built from the same sources as the block and checked against it.
 
 | view | file | made by | checked by |
 |---|---|---|---|
 | symbol and testbench | xschem/rs_idac8.sym, xschem/rs_idac8_tb.sch | written in xschem's format | `make xschem`, and the symbol test in `make test` |
 | LEF abstract | lef/rs_idac8.lef | `make lef`, Magic's `lef write` | signoff's lef and rebuilt checks |
 | Verilog-A model | models/rs_idac8.va | `rsdac veriloga` from one lin run | `make veriloga`, and benches/veriloga_check.tcl against the run |
+| datasheet | doc/datasheet.md | `rsdac datasheet` from a sign-off run and `make mc200` | the datasheet tests in `make test` |
 
 ## The xschem symbol
 
@@ -254,3 +255,59 @@ is off by only 0.047 LSB, which is why the check takes points at 0.3 V as well.
 | `rsdac veriloga`, with the output sweep | 3.2 s |
 | `make veriloga` | 1.0 s |
 | the check against the run, 15 operating points | 11 s |
+
+## The datasheet
+
+### Writing it
+
+doc/datasheet.md is generated, and you never edit it by hand. You write it from the folder of a
+finished `signoff run signoff/rs_idac8.toml` and the samples file of `make mc200` with
+
+    tclsh bin/rsdac datasheet -run build/signoff/rs_idac8 -commit COMMIT -command COMMAND
+
+-commit and -command name the run, since its report does not, and the datasheet prints them under
+every table that the run fills. The command reads these files and writes nothing until all of
+them have been read and checked.
+
+| input | gives |
+|---|---|
+| report.json of the run | each row's status, headline figure and limits |
+| spec/values.csv of the run | every value of each row, for its minimum, typical and maximum |
+| spec/expiry/RUN/expiry_matrix.txt of the run | the expiry table and the recalibration interval |
+| doc/mc200/samples.txt | the 200-sample table and the links to its plots |
+| lef/rs_idac8.lef | the pin table |
+| signoff/rs_idac8.limits.toml | the supplies and temperatures of the corners |
+| signoff/pending | whether a failed row is listed |
+
+Typical is the mean over a row's tt runs. The margin is the distance of the worst value from the
+limit, negative where the limit is missed. A printed row without a bound, such as dnl_uncal, takes
+its maximum from the values, because the report headlines its first run. The recalibration
+interval is the largest change of temperature on the expiry sweep's grid below the first at which
+any sample passes 0.5 LSB. Rows whose names begin with settle_ fill the settling section, and
+without them the section says that settling is not measured yet.
+
+The datasheet refuses a run whose files do not hold together. It fails on a missing file,
+section or row, on a number or limit that does not read, on a headline figure that is neither end
+of its row's values, on a status that the values do not bear out, on a count of expiry matrices
+other than the table_expiry row's and on a pin that touches no edge of the block. A row that failed
+is printed as failed, stretch or not.
+
+### Tests
+
+tests/datasheet.test writes the datasheet of the fixture in tests/fixtures/signoff_405f9d7, the
+report, values and expiry matrices of a clean-clone CI run, and holds every printed minimum,
+typical and maximum to the test's own reading of the values. It also checks the limits, margins
+and results, the recalibration rule, the pin table and a line under each table that names its
+run. A dnl_cal value of exactly 0.5 LSB that the report calls met prints as met, and one of
+0.5001 LSB that it calls failed prints as failed, with its negative margin. Copies of the fixture
+with a row, a section, the figures or an expiry matrix left out, with a garbled figure, limit or
+value, with a report that does not parse, and with a status that its values contradict are each
+refused.
+
+The 200-sample summary has tests of its own in tests/mc200.test, on three small runs that
+tests/cases/mc200_runs.tcl writes from the committed component samples. Their mean and worst
+equal a hand calculation, and the worst is found whether the larger value comes first or last.
+A folder with a run missing, a post script that failed, a garbled figure line, a missing post
+log, a sample beyond the count and a post script whose prediction is not the run's table are
+refused. The predicted INL of a nominal table with a 117-unit component 0.6 % high agrees with
+132 a / (1 + a), a = 117 x 0.006 / 243, at code 117.
