@@ -40,12 +40,11 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - high
      - One dc deck for three rows, a lin sweep that covers every code only under 25 s a run, a
        budget in core-minutes, benches timed on the extracted netlist.
-     - The cell bench timing in the cells guide, the dc bench timing in the dc guide (240 runs
-       in 517 s on eight cores, 67 core-minutes against a budget of 32) and the wall time that
-       .ci/run prints. The three dc fault entries run only at a release, because signoff takes
-       each one's runs in series (signoff/pending). The lin bench takes 27 s to 33 s a run on
-       one core, over its budget of 20 s, and the whole sign-off 26 minutes on eight (lin
-       guide, signoff/pending).
+     - The bench timings in the cells, dc, lin and expiry guides: on one idle core a dc run
+       takes 2.8 s, a lin run 13.6 s and an expiry run 12.6 s. The dc fault entries run in
+       every CI run against rows of the first samples (DR11). The README's CI budget gives the
+       core-minutes of each step of a clean-clone CI run, and .ci/run prints each step's wall
+       time (DR10).
    * - DR4
      - M2 cut to the shortest L leaves compliance under its 2 % limit, so the cascode_l_min fault
        is not caught by compliance alone.
@@ -56,8 +55,10 @@ it. The same parts stand as rows in signoff/pending until they pass.
        The cell bench with M2 at 0.15 um confirms the case: compliance of one unit stays at
        0.54 % to 1.74 %, and the unit falls to 89.5 nA at ss and -40 C (sizing guide). The two
        fault entries both catch the fault on the block, through mismatch: compliance reaches
-       3.46 % and full scale falls to 21.95 uA at ss and -40 C (dc guide). They run at a
-       release only.
+       2.95 % and full scale falls to 22.26 uA at ss and -40 C over the whole rows (dc guide).
+       On every landing, cascode_l_min_ss_cold and cascode_l_min_fs_ss_cold catch it on rows
+       of the first 8 and 13 samples at ss and -40 C, and the entries against the whole rows
+       run at a release.
    * - DR5
      - A failed calibration inside ngspice is silent, so the sweep measures a stale table.
      - medium
@@ -67,7 +68,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
        calibrate-refuse). The lin bench's calibration step deletes the old table first, the
        code table module stops the run when it finds no whole table (rtl-missing, rtl-short),
        and the post script refuses a missing, stale, garbled or mismatched table, stamp,
-       sequence or waveform (lin tests lin-refuse-1 to lin-refuse-9).
+       sequence or waveform (lin tests lin-refuse-1 to lin-refuse-9), a state file that is cut
+       or garbled (lin-states-1 to lin-states-5) and a sequence that the sweep rule does not
+       give (lin-rule-1 to lin-rule-3).
    * - DR6
      - No legal MIM unit of the filter bank avoids the DNL valley, and the first trim-step
        definition was 100 % at code 1.
