@@ -229,8 +229,10 @@ proc ::rsdac::lin::sweep_codes {levels count} {
 # Calibrate from phase 1 and write the phase 2 files
 # The old table and sequence go first, so that a failure leaves the module
 # no file to read and stops the run, rather than leave a table in place.
-# ngspice ignores the exit code of its shell command.
-proc ::rsdac::lin::calibrate_run {states_path folder criterion} {
+# ngspice ignores the exit code of its shell command. A bench that steps
+# codes of its own names them in sequence; the sweep rule chooses them when
+# it is empty.
+proc ::rsdac::lin::calibrate_run {states_path folder criterion {sequence {}}} {
     variable table_file
     variable sequence_file
     variable stamp_file
@@ -258,7 +260,10 @@ proc ::rsdac::lin::calibrate_run {states_path folder criterion} {
     set stamp [::rsdac::calibrate::stamp $path $components $bits $rom $criterion 4]
 
     # Choose the sweep and write everything
-    set codes [sweep_codes [predicted $currents $numbers] $pairs]
+    set codes $sequence
+    if {![llength $codes]} {
+        set codes [sweep_codes [predicted $currents $numbers] $pairs]
+    }
     ::rsdac::study::write_file [file join $folder $sequence_file] [join [lmap code $codes {format %04x $code}] \n]\n
     ::rsdac::study::write_file [file join $folder $stamp_file] $stamp
     ::rsdac::study::write_file [file join $folder $table_file] $rom

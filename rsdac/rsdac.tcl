@@ -81,7 +81,7 @@ proc ::rsdac::help {required optional about} {
 }
 
 # Load the parts
-foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin expiry views veriloga sclpf} {
+foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin settle expiry views veriloga sclpf} {
     source [file join $::rsdac::home $part.tcl]
 }
 
