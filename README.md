@@ -8,8 +8,8 @@ forms the weight sets, measures references, searches and calibrates, and sizes t
 Pelgrom fit of the kit.
 
 This release holds the rs_idac8 block as one layout with its four central cells, each drawn from
-source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that judge the block
-after extraction, the code table that drives it, the grouping engine with its calibration, the
+source in Magic Tcl and judged by `signoff`, the dc, lin, expiry and settling benches that judge the
+block after extraction, the code table that drives it, the grouping engine with its calibration, the
 unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model. It also holds
 rs_sclpf at schematic level, a switched-capacitor low-pass whose corner a redundant bank of MIM
 units sets, with the fit of the kit's MIM mismatch and the filter's trim bench.
@@ -116,6 +116,7 @@ works with an empty HOME.
 | doc/dc.md | the dc bench: full scale, supply current, compliance, crossings and the dc faults |
 | doc/lin.md | the lin bench: the calibration chain, the code table, the sweep rule and calibrated DNL and H |
 | doc/expiry.md | the expiry bench: how long a calibration table holds when the temperature moves |
+| doc/settle.md | the settling bench: how long the output takes to settle after a code step, and the VBC time constant |
 | doc/views.md | the xschem symbol and testbench, the LEF abstract and the Verilog-A model |
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
