@@ -75,6 +75,29 @@ The error grows almost linearly with the change. In tt sample 36 the 117-unit co
 units high. The worst step is from code 127, which takes every component but the 117-unit one,
 to code 128, which takes it, so that step carries the difference of the two drifts.
 
+## Crossings
+
+The expiry bench sweeps the temperature itself, so its crossings are the corners at the ends of
+the supply range. It ran once on the 40 samples, on the design at 43b344f: ss on its own supply,
+1.14 V, ff on 1.14 V, and tt on 1.14 V and 1.26 V. The commands were
+
+    signoff sim signoff/rs_idac8.toml expiry --corner ss --at vdd=1.14 --samples 40 -j 3
+    signoff sim signoff/rs_idac8.toml expiry --corner ff --at vdd=1.14 --samples 40 -j 3
+    signoff sim signoff/rs_idac8.toml expiry --corner tt --at vdd=1.14,1.26 --samples 40 -j 3
+
+| crossing | table_expiry, worst (sample, made and used) | samples past 0.5 LSB | table_hold, least (samples at it) | table_far, worst (sample) |
+|---|---|---|---|---|
+| ss, 1.14 V | 0.5048 LSB (38, -40 C to -15 C) | 1 of 40 | 12.5 C (sample 38) | 1.889 LSB (38) |
+| ff, 1.14 V | 0.4971 LSB (38, -15 C to -40 C) | 0 of 40 | 25 C (6 samples) | 1.883 LSB (38) |
+| tt, 1.14 V | 0.4972 LSB (38, -40 C to -15 C) | 0 of 40 | 25 C (6 samples) | 1.894 LSB (38) |
+| tt, 1.26 V | 0.4832 LSB (17, -40 C to -15 C) | 0 of 40 | 25 C (7 samples) | 1.858 LSB (17) |
+
+table_expiry fails at ss on 1.14 V, which is the ss corner's own supply, so the sign-off's ss row
+sees the same sample: sample 38's table made at -40 C passes 0.5 LSB at -15 C, and its table_hold
+falls to 12.5 C. The row is kept as it is and stays on the pending list. table_far stays under its 2
+LSB bound at every crossing. The runs took 192 s, 173 s and 369 s on three cores while other work
+shared the machine.
+
 ## Cross-checks
 
 benches/expiry_check.tcl takes one run's folder, a temperature where the table is made and one

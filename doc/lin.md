@@ -99,6 +99,32 @@ Without calibration, each code taking the assembly that is best for the nominal 
 block's \|DNL\| reaches 7 LSB, because the UN set's base array holds 15, 30, 59 and 117 rather
 than powers of two. Calibration brings every sample under 0.16 LSB.
 
+## Crossings
+
+The lin bench ran once at the crossings that the ranges of supply and temperature allow, on the
+40 samples, on the design at 43b344f. ss runs at -40 C on its own supply, 1.14 V, ff at 85 C on
+1.14 V, and tt at -40 C and 85 C on both ends of the supply. The commands were
+
+    signoff sim signoff/rs_idac8.toml lin --corner ss --at temp=-40 --at vdd=1.14 --samples 40 -j 3
+    signoff sim signoff/rs_idac8.toml lin --corner ff --at temp=85 --at vdd=1.14 --samples 40 -j 3
+    signoff sim signoff/rs_idac8.toml lin --corner tt --at temp=-40,85 --at vdd=1.14,1.26 --samples 40 -j 3
+
+Every row held at every crossing.
+
+| crossing | dnl_cal, worst (sample) | h8, mean of 40 | h10, mean of 40 | superposition, worst (sample) |
+|---|---|---|---|---|
+| ss, -40 C, 1.14 V | 0.2009 (38) | 7.9226 | 9.9138 | 0.00067 (31) |
+| ff, 85 C, 1.14 V | 0.1449 (38) | 7.9226 | 9.9135 | 0.00002 (3) |
+| tt, -40 C, 1.14 V | 0.1775 (38) | 7.9226 | 9.9146 | 0.00008 (31) |
+| tt, -40 C, 1.26 V | 0.1727 (38) | 7.9227 | 9.9147 | 0.00001 (5) |
+| tt, 85 C, 1.14 V | 0.1425 (38) | 7.9227 | 9.9136 | 0.00001 (6) |
+| tt, 85 C, 1.26 V | 0.1425 (38) | 7.9227 | 9.9136 | 0.00001 (6) |
+
+The ss crossing is the ss corner's own point at -40 C. On this design its worst sample is 38, at
+0.2009 LSB, where the results above give sample 3 at 0.0640 LSB, so those results predate the design
+that the crossings ran on. The 160 tt runs took 1,147 s on three cores while other work shared the
+machine, and the ss and ff crossings 439 s and 299 s.
+
 ## Cross-checks
 
 benches/lin_check.tcl takes one finished run's folder, writes operating points of the same
