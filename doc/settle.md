@@ -116,13 +116,13 @@ the step's final code. At tt and -40 C, sample 1 of the run above:
 | hand estimate C / g | 0.374 us |
 | the run's tail, 0.0537 LSB at 1 us and 0.0048 LSB at 2 us | 0.414 us |
 
-The estimate takes each gate with its source and drain held and lies 10 % under the run's tail.
-A unit's cascode holds 5.608 fC of gate charge when the unit is off and 4.229 fC when it is on, so
-switching the 117-unit component moves 161 fC, which alone would move VBC by 74 mV. In sample 1
-code 127 takes 126 units, the 117-unit component among them, and code 128 turns them off and 129
-other units on, so the two charges nearly cancel. The printed time into 0.1 LSB, 0.738 us, follows from the tail. The error
-decays from 0.60 LSB at the edge, extrapolated back from 1 us with 0.414 us, and reaches 0.1 LSB
-at 0.414 us x ln(6.0) = 0.74 us.
+The estimate takes each gate with its source and drain held and lies 10 % under the run's tail. A
+unit's cascode holds 5.608 fC of gate charge when the unit is off and 4.229 fC when it is on, so
+switching the 117-unit component moves 161 fC, which alone would move VBC by 74 mV. In sample 1 code
+127 takes 126 units, the 117-unit component among them, and code 128 turns them off and 129 other
+units on, so the two charges nearly cancel. The printed time into 0.1 LSB, 0.738 us, follows from
+the tail. The error decays from 0.60 LSB at the edge, extrapolated back from 1 us with 0.414 us, and
+reaches 0.1 LSB at 0.414 us x ln(6.0) = 0.74 us.
 
 The same check on sample 1 at the other corners:
 
