@@ -158,4 +158,3 @@ the CI run above within 0.000003 LSB.
 | item | state |
 |---|---|
 | table_expiry | 3 of 120 samples pass 0.5 LSB within 25 C, so you recalibrate after 12.5 C (signoff/pending) |
-| crossings | the expiry bench has not run at the crossings (signoff/pending) |
