@@ -1,4 +1,4 @@
-* rs_sclpf trim bench: component capacitances, C2 and the corner at two codes
+* rs_sclpf one-corner trim bench: components, C2 and the corner frequency at two codes
 
 * Supply and ground return
 Vdd vdd 0 {vdd}
