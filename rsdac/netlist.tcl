@@ -100,12 +100,15 @@ proc ::rsdac::netlist::filter_instances {params} {
 
 # List one switch cell's devices
 # A transmission gate with its own inverter for the pfet's gate. The
-# diffusions take the kit's schematic length on each side.
+# diffusions take the kit's schematic length on each side. The gate's nfet
+# is the low-threshold device: at ss, -40 C and 1.14 V the standard one
+# sits near its threshold at the top of the signal range, and with mismatch
+# 17 of 40 samples left the plate or a component unsettled.
 proc ::rsdac::netlist::switch_devices {kit params kind} {
     set p $params
     set length [dict get $p junction_length]
     return [list \
-        [device $kit MN A EN B VSS nfet_01v8 [dict get $p ${kind}_n_w] \
+        [device $kit MN A EN B VSS nfet_01v8_lvt [dict get $p ${kind}_n_w] \
             [dict get $p ${kind}_n_l] $length] \
         [device $kit MP A ENB B VDD pfet_01v8 [dict get $p ${kind}_p_w] \
             [dict get $p ${kind}_p_l] $length] \

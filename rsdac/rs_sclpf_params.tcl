@@ -18,9 +18,9 @@ param bank_bits 6
 
 # Build C2 from the bank's unit
 # The count puts the corner at mid-code, the plate's fixed term and 32 units,
-# at fs / 50.0 in the trim bench at tt. A unit more or less moves fs / fc by
-# about 0.18.
-param c2_units 271
+# at fs / 50.05 in the one-corner trim bench at tt. A unit more or less
+# moves fs / fc by about 0.18.
+param c2_units 268
 
 # Give the diffusions their length
 # Each drain and source takes 0.29 um beyond the gate, as the kit's
@@ -29,7 +29,9 @@ param junction_length 0.29
 
 # Size the trim switches
 # Each trim switch sees its own component alone, at most 26 units, and the
-# least width settles it.
+# least width settles it. The netlist writer gives every gate the
+# low-threshold nfet, which settles at the top of the signal range at ss,
+# -40 C and 1.14 V even with a sample's threshold mismatch.
 param trim_n_w 0.42
 param trim_n_l 0.15
 param trim_p_w 0.42
@@ -37,8 +39,9 @@ param trim_p_l 0.15
 
 # Size the phase switches
 # Each phase switch carries the whole bank. The width is the narrowest on a
-# 0.05 um grid that leaves phase 1 within 0.01 % of a step over the signal
-# range at ss, -40 C and 1.14 V, a tenth of the 0.1 % that a phase must meet.
+# 0.05 um grid that left phase 1 within 0.01 % of a step over the signal
+# range at ss, -40 C and 1.14 V with the standard nfet, a tenth of the 0.1 %
+# that a phase must meet. The low-threshold nfet settles it further.
 param phase_n_w 0.5
 param phase_n_l 0.15
 param phase_p_w 0.5

@@ -70,16 +70,16 @@ proc committed_report {} {
     return $result
 }
 
-# The bank holds 63 units and C2 271, each one MIM, and each of the 13
-# switches a transmission gate and its inverter, so 334 MIMs and 52 fets.
-test filter-1 {the filter holds 386 kit devices and 347 instances} -body {
+# The bank holds 63 units and C2 268, each one MIM, and each of the 13
+# switches a transmission gate and its inverter, so 331 MIMs and 52 fets.
+test filter-1 {the filter holds 383 kit devices and 344 instances} -body {
     set out [fresh filter]
     lassign [run netlist -block rs_sclpf -out $out] code
     set texts [filter_cells $out]
     list $code [flat_devices $texts rs_sclpf] \
         [regexp -all -line {^X} [dict get $texts rs_sclpf]] \
         [regexp -all -line {^X\S+ VOUT VSS rs_cap_unit$} [dict get $texts rs_sclpf]]
-} -result {0 386 347 271}
+} -result {0 383 344 268}
 
 test filter-2 {no ideal element and no m= stands in any filter cell} -body {
     set out [fresh filter_ideal]
@@ -111,7 +111,7 @@ test filter-3 {every device line of the leaf cells names a kit model} -body {
         }
     }
     lsort -unique $models
-} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+} -result {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
 
 test filter-4 {the filter's ports come in order, TRIM[10] first} -body {
     set out [fresh filter_ports]
@@ -159,7 +159,7 @@ test filter-rules-2 {a phase switch just under the kit's smallest width is refus
 } -result {1 1}
 
 test filter-rules-3 {a fractional C2 count is refused} -body {
-    lassign [run netlist -block rs_sclpf -params [filter_variant half {c2_units 271.5}] \
+    lassign [run netlist -block rs_sclpf -params [filter_variant half {c2_units 268.5}] \
         -out [fresh filter_half]] code output
     list $code [string match "*c2_units must be a whole number*" $output]
 } -result {1 1}
@@ -259,7 +259,7 @@ test trim-report {the committed report against a hand calculation} -body {
     set corner [expr {1000.0 / (2 * acos(-1)) * log(1 + $c1 / [dict get $r c2_ff])}]
     list [format %.3f $unit] [expr {abs($c1 - [dict get $r c1_mid_ff]) < 0.01}] \
         [expr {abs($corner / [dict get $r fc_mid_predicted_khz] - 1) < 1e-4}] \
-        [expr {abs([dict get $r c2_ff] / (271 * $unit) - 1) < 0.005}]
+        [expr {abs([dict get $r c2_ff] / (268 * $unit) - 1) < 0.005}]
 } -result {2.645 1 1 1}
 
 test trim-run {the trim bench at tt predicts both corners within 1 %} -body {
