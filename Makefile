@@ -137,9 +137,13 @@ trim: $(FILTER_NETLISTS)
 	@mkdir -p doc/sclpf
 	tclsh bin/rsdac trim -corner tt -temp 27 -folder build/trim -out doc/sclpf/trim_tt_27c.txt
 
-# Judge the block and list what is open
+# Judge the blocks and list what is open
+# The filter signs off after the DAC even when the DAC fails, so that one
+# run reports both, and the target fails when either does.
 signoff: all
-	signoff run signoff/rs_idac8.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/rs_idac8.toml || status=1; \
+	signoff run signoff/rs_sclpf.toml || status=1; \
 	echo "Open rows in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

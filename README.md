@@ -12,7 +12,8 @@ source in Magic Tcl and judged by `signoff`, the dc, lin and expiry benches that
 after extraction, the code table that drives it, the grouping engine with its calibration, the
 unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model. It also holds
 rs_sclpf at schematic level, a switched-capacitor low-pass whose corner a redundant bank of MIM
-units sets, with the fit of the kit's MIM mismatch and the filter's trim bench.
+units sets, with the fit of the kit's MIM mismatch, the filter's calibration per sample and its
+sign-off over the corners.
 
 | cell | what it is |
 |---|---|
@@ -54,7 +55,7 @@ PYTHON=path/to/python` uses it and builds nothing.
 |---|---|---|
 | `make sizing` | runs the Pelgrom bench, fits the kit's mismatch and checks the chosen unit | doc/sizing.md |
 | `make sizing-mim` | runs the MIM Monte Carlo, fits the kit's MIM mismatch, compares it with the kit's expression and chooses the filter bank's unit | doc/sizing.md |
-| `make trim` | runs the filter's trim bench at tt and 27 C and compares the predicted corners with the transient's | doc/sclpf.md |
+| `make trim` | runs the filter's one-corner trim bench at tt and 27 C and compares the predicted corners with the transient's | doc/sclpf.md |
 | `make study` | runs the mismatch study of calibrated DNL and H over sigma_m | doc/engine-study.md |
 | `make study-tail` | runs the 10,000-sample tail points and the least-DNL sweep | doc/engine-study.md |
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
@@ -78,13 +79,14 @@ The views build on what `make` has built.
 
 ## Signing off
 
-You sign the block off with
+You sign the blocks off with
 
     make signoff
 
-This runs `signoff run signoff/rs_idac8.toml` on what `make` has built and then prints
-signoff/pending, the list of rows and parts that are not met or not built yet. The last line of
-the sign-off is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+This runs `signoff run signoff/rs_idac8.toml` and then `signoff run signoff/rs_sclpf.toml` on
+what `make` has built, and then prints signoff/pending, the list of rows and parts that are not
+met or not built yet. The target fails when either sign-off fails. The last line of
+each sign-off is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
 ## Tools
@@ -120,5 +122,5 @@ works with an empty HOME.
 | doc/engine.md | weight sets, input files, references, M, H, DNL, search and calibration |
 | doc/engine-study.md | the mismatch study and the search benchmark |
 | doc/sizing.md | the Pelgrom fits and the sizes of the unit and the filter bank's MIM unit |
-| doc/sclpf.md | the rs_sclpf filter: circuit, clock and corner, bank, switches and the trim bench |
+| doc/sclpf.md | the rs_sclpf filter: circuit, clock and corner, bank, switches, the calibration per sample and its sign-off |
 | doc/design_review.rst | the design review cases and what covers each |
