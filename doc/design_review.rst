@@ -77,8 +77,9 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The sizing guide clamps the MIM unit at the kit's smallest plate, 1 um square, whose
        fitted spread of 0.405 % lies forty times below the engine study's 16 % (make
        sizing-mim, compared with the kit's own expression within 0.1 %). The trim-step row
-       sc_trim_step comes with the filter's calibration per sample, not built yet
-       (signoff/pending).
+       sc_trim_step takes the step in percent of the nominal corner at mid-code over the
+       central 95 % of codes, and signoff run signoff/rs_sclpf.toml prints it at 2.85 % to
+       3.15 % over its 240 runs (filter guide, sign-off results).
    * - DR7
      - The uncalibrated DNL row named a plain binary assembly that the UN set does not have.
      - medium
@@ -173,14 +174,18 @@ Review of the views, faults, rs_sclpf and budget plan
      - high
      - Subtract the all-off admittance and count it once in C1, measure C2 in the same run,
        build C2 from the bank's unit cell, and print the most negative step.
-     - The trim bench (make trim, filter guide) subtracts the all-off plate from each
-       component and counts it once as the fixed term of C1, 8.65 fF at tt and 27 C against a
-       2.645 fF unit, less the phase-1 switch's input side, which never shares its charge. It
-       measures C2 in the same run, and C2 is 271 instances of the bank's unit cell. The
-       corners predicted from these capacitances lie 0.40 % and 0.26 % above the transient's
-       at the mid and full codes, 11 components on at the latter, and 0.31 % and 0.37 % at ss
-       and -40 C. The sclpf test trim-run holds both within 1 % on every test run. The most
-       negative step comes with the calibration per sample, not built yet (signoff/pending).
+     - The one-corner trim bench (make trim, filter guide) subtracts the all-off plate from
+       each component and counts it once as the fixed term of C1, 7.83 fF at tt and 27 C
+       against a 2.645 fF unit, less the phase-1 switch's input side, which never shares its
+       charge. It measures C2 in the same run, and C2 is 268 instances of the bank's unit
+       cell. The corners predicted from these capacitances lie 0.35 % and 0.18 % above the
+       transient's at the mid and full codes, 11 components on at the latter, and 0.26 % and
+       0.18 % at ss and -40 C. The sclpf test trim-run holds both within 1 % on every test run.
+       The sign-off trim bench takes the fixed term from the transfer with every component
+       off, which leaves out the phase-1 switch's channel, 0.42 fF to 0.62 fF. Its row
+       sc_superposition holds the swept corners of every sample to the prediction, at
+       0.265 % at worst against 1 % over 240 runs, and sc_trim_step_min prints the most
+       negative step, 0 in every run (filter guide, sign-off results).
    * - DR14
      - A Verilog-A model checked at 0.6 V alone hides an output conductance of the wrong size
        or sign.

@@ -103,7 +103,7 @@ proc ::rsdac::netlist::filter_instances {params} {
 # diffusions take the kit's schematic length on each side. The gate's nfet
 # is the low-threshold device: at ss, -40 C and 1.14 V the standard one
 # sits near its threshold at the top of the signal range, and with mismatch
-# 17 of 40 samples left the plate or a component unsettled.
+# 5 of 40 samples left the plate unsettled past the superposition row.
 proc ::rsdac::netlist::switch_devices {kit params kind} {
     set p $params
     set length [dict get $p junction_length]

@@ -9,6 +9,9 @@ import pytest
 
 from test_engine import rsdac
 
+# Take the sample of the filter guide's cross-check
+# trim_tt_m40c_sample1_states.txt and _fixed.txt are the states and the fixed
+# term's reads of run tt, -40 C, sample 1 of signoff run signoff/rs_sclpf.toml.
 FIXTURES = pathlib.Path(__file__).resolve().parents[1] / "fixtures"
 CLOCK = 1e6
 RESOLUTION = 8
