@@ -164,9 +164,13 @@ mc200-summary:
 	gnuplot build/mc200/plots/mc200.gp
 	@echo "mc200-summary: wrote doc/mc200"
 
-# Judge the block and list what is open
+# Judge the blocks and list what is open
+# The filter signs off after the DAC even when the DAC fails, so that one
+# run reports both, and the target fails when either does.
 signoff: all
-	signoff run signoff/rs_idac8.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/rs_idac8.toml || status=1; \
+	signoff run signoff/rs_sclpf.toml || status=1; \
 	echo "Open rows in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
