@@ -60,6 +60,32 @@ proc ::rsdac::files::numeric_rows {path what count expected} {
     return $rows
 }
 
+# Read a file of numbered states
+# wrdata writes a dc sweep's state as its scale before each value, so a line
+# holds the state and one value, states 0 to count - 1 in order. quantity
+# names the value in a refusal. Gives the values.
+proc ::rsdac::files::state_values {path count quantity} {
+    set what "state file"
+    set values {}
+    set number 0
+    foreach row [numeric_rows $path $what 2 "a state and $quantity"] {
+        incr number
+        lassign $row state value
+        set expected [expr {$number - 1}]
+        if {$expected >= $count} {
+            ::rsdac::refuse "$what $path holds more than $count states"
+        }
+        if {abs($state - $expected) > 1e-6} {
+            ::rsdac::refuse "$what $path line $number: state [format %g $state] where state $expected belongs"
+        }
+        lappend values $value
+    }
+    if {[llength $values] != $count} {
+        ::rsdac::refuse "$what $path holds [llength $values] states, not $count"
+    }
+    return $values
+}
+
 # Split off the header
 # The header is the leading lines of the form 'key value' with a known key.
 proc ::rsdac::files::header {path lines keys} {

@@ -119,31 +119,10 @@ proc ::rsdac::lin::sampled {wave sequence lsb path} {
 }
 
 # Read the states that phase 1 wrote
-# wrdata writes the state as its scale before the current, so a line holds
-# the state and the current sunk, states 0 to 15 in order. Anything else is
-# refused.
+# Each line holds a state and the current sunk, states 0 to 15 in order.
 proc ::rsdac::lin::read_states {path} {
     variable states
-    set what "state file"
-    set rows [::rsdac::files::numeric_rows $path $what 2 "a state and a current"]
-    set levels {}
-    set number 0
-    foreach row $rows {
-        incr number
-        lassign $row state current
-        set expected [expr {$number - 1}]
-        if {$expected >= $states} {
-            ::rsdac::refuse "$what $path holds more than $states states"
-        }
-        if {abs($state - $expected) > 1e-6} {
-            ::rsdac::refuse "$what $path line $number: state [format %g $state] where state $expected belongs"
-        }
-        lappend levels $current
-    }
-    if {[llength $levels] != $states} {
-        ::rsdac::refuse "$what $path holds [llength $levels] states, not $states"
-    }
-    return $levels
+    return [::rsdac::files::state_values $path $states "a current"]
 }
 
 # Give the component currents of phase 1

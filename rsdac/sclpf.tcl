@@ -201,29 +201,10 @@ namespace eval ::rsdac::sclpf {
 }
 
 # Read the plate capacitances that the ac runs wrote
-# wrdata writes the state as its scale before the capacitance in fF, states
-# 0 to 13 in order. Anything else is refused.
+# Each line holds a state and the capacitance in fF, states 0 to 13 in order.
 proc ::rsdac::sclpf::read_states {path} {
     variable states
-    set what "state file"
-    set plates {}
-    set number 0
-    foreach row [::rsdac::files::numeric_rows $path $what 2 "a state and a capacitance"] {
-        incr number
-        lassign $row state plate
-        set expected [expr {$number - 1}]
-        if {$expected >= $states} {
-            ::rsdac::refuse "$what $path holds more than $states states"
-        }
-        if {abs($state - $expected) > 1e-6} {
-            ::rsdac::refuse "$what $path line $number: state [format %g $state] where state $expected belongs"
-        }
-        lappend plates $plate
-    }
-    if {[llength $plates] != $states} {
-        ::rsdac::refuse "$what $path holds [llength $plates] states, not $states"
-    }
-    return $plates
+    return [::rsdac::files::state_values $path $states "a capacitance"]
 }
 
 # Give the capacitances of the states in fF
