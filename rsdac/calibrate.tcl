@@ -72,3 +72,22 @@ proc ::rsdac::calibrate::stamp {path components resolution rom {criterion neares
     }
     return [join $lines \n]\n
 }
+
+# Read a stamp that must belong to a table
+# Refuses a missing stamp and one whose digest is not the table's, and gives
+# the stamp's text for the caller's own values.
+proc ::rsdac::calibrate::read_stamp {path table} {
+    if {![file isfile $path]} {
+        ::rsdac::refuse "stamp $path is missing, so the table is not this run's"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^table_md5 ([0-9a-f]{32})$} $text -> digest]} {
+        ::rsdac::refuse "stamp $path has no table_md5 line"
+    }
+    if {$digest ne [string tolower [md5::md5 -hex $table]]} {
+        ::rsdac::refuse "the table's digest differs from its stamp's, so the table is stale"
+    }
+    return $text
+}

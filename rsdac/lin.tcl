@@ -277,18 +277,7 @@ proc ::rsdac::lin::read_table {path} {
 # The stamp must hold the table's digest and currents equal, to the ten
 # digits that were written, to those that phase 1 of this run gives.
 proc ::rsdac::lin::check_stamp {stamp_path rom currents} {
-    if {![file isfile $stamp_path]} {
-        ::rsdac::refuse "stamp $stamp_path is missing, so the table is not this run's"
-    }
-    set fh [open $stamp_path r]
-    set text [read $fh]
-    close $fh
-    if {![regexp -line {^table_md5 ([0-9a-f]{32})$} $text -> digest]} {
-        ::rsdac::refuse "stamp $stamp_path has no table_md5 line"
-    }
-    if {$digest ne [string tolower [md5::md5 -hex $rom]]} {
-        ::rsdac::refuse "the table's digest differs from its stamp's, so the table is stale"
-    }
+    set text [::rsdac::calibrate::read_stamp $stamp_path $rom]
     set index 0
     foreach current $currents {
         if {![regexp -line "^current $index (\\S+)\$" $text -> recorded]} {

@@ -448,18 +448,7 @@ proc ::rsdac::sclpf::read_table {path} {
 # The stamp must hold the table's digest and capacitances equal, to the ten
 # digits that were written, to those that this run's states give.
 proc ::rsdac::sclpf::check_stamp {path table caps} {
-    if {![file isfile $path]} {
-        ::rsdac::refuse "stamp $path is missing, so the table is not this run's"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    if {![regexp -line {^table_md5 ([0-9a-f]{32})$} $text -> digest]} {
-        ::rsdac::refuse "stamp $path has no table_md5 line"
-    }
-    if {$digest ne [string tolower [md5::md5 -hex $table]]} {
-        ::rsdac::refuse "the table's digest differs from its stamp's, so the table is stale"
-    }
+    set text [::rsdac::calibrate::read_stamp $path $table]
     set expected [list fixed [dict get $caps fixed] fixed_ac [dict get $caps fixed_ac] \
         c2 [dict get $caps c2]]
     set index 0
