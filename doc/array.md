@@ -185,14 +185,14 @@ does not run to its end and a violation that it cannot read all fail with a mess
 The ratios agree with a hand calculation of sidewall area over gate area. On a met2 line 100 um
 long and 0.5 um wide on one gate of 0.42 um by 0.15 um, the check gives 1,148.9, and 2 x 100.5 um
 x 0.36 um of met2 sidewall over 0.063 um2 gives 1,148.6, 0.03 % lower. On the block before the
-diodes, SEL[0]'s trunk line (0.4 um by 133.4 um of met3, 0.845 um thick) gives 3,589 by hand over
-one gate, and the check gave 3,596.9.
+diodes, SEL[0]'s trunk line (0.4 um by 133.4 um of met3, 0.845 um thick) gives 3,589 over one
+gate in the same calculation, and the check gave 3,596.9.
 
 The check has limits of its own, which come from Magic.
 
 - Magic takes any diode diffusion on a net as full protection (the tech file notes that checks
   with diode diffusion are not modeled), so it does not judge a diode's size. The sizes above
-  come from the kit's rule by hand.
+  come from the kit's rule in the calculation of the antenna section.
 - Magic judges each net once, from one of its gates. A piece of a net that meets the net's diodes
   only on a higher metal passes when Magic starts from another piece, so a row diode left out
   while its line keeps the others would pass. tests/antenna.test holds such a case as a listed
