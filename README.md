@@ -93,6 +93,31 @@ met or not built yet. The target fails when either sign-off fails. The last line
 each sign-off is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
 
+## CI budget
+
+.ci/run prints the wall time of each of its steps, and each run folder of the sign-off keeps its
+own times. The table gives the core-minutes of each step of the clean-clone CI run of commit
+e08b90d on this machine's eight cores, with an empty HOME, and the time that the same
+core-minutes take on two cores. A bench's core-minutes are the sum of its runs' times from deck
+to post script while the runs share the cores.
+
+| step | runs | core-minutes | wall time on eight cores |
+|---|---|---|---|
+| make test: tcltest and pytest | | 3.6 | 217 s |
+| make all, check-antenna, xschem and veriloga | | 0.8 | 46 s |
+| lock, LEF, DRC, LVS and extraction in signoff | | under 0.5 | 13 s |
+| cells and start-up benches | 12 | 1.1 | 736 s for the five benches together |
+| dc bench | 240 | 13.0 | |
+| lin bench | 240 | 54.4 | |
+| expiry bench | 120 | 24.1 | |
+| settling bench | 12 | 4.0 | |
+| rs_idac8 faults, 9 entries | 40 | 3.8 | 62 s |
+| rs_sclpf trim bench | 240 | 9.6 | 74 s |
+| whole run | | about 115 | 1,124 s |
+
+The rs_idac8 sign-off took 798 s of the whole run. On two cores the same core-minutes take about
+57 minutes, and the steps that run on one core add about 2 minutes to that.
+
 ## Tools
 
 | tool | used for |
