@@ -2,7 +2,7 @@
 
 CELLS := rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-FILTER_CELLS := rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf
+FILTER_CELLS := rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf_clock rs_sclpf
 FILTER_NETLISTS := $(FILTER_CELLS:%=build/netlist/%.spice)
 RSDAC_SOURCES := bin/rsdac $(wildcard rsdac/*.tcl)
 VENV := build/venv
@@ -71,19 +71,20 @@ $(VENV)/installed: tests/check/requirements.txt
 	touch $@
 
 # Compile the Verilog-A model and hold every code to its level
-# models/rs_idac8.va comes from one lin run through rsdac veriloga, and
-# benches/veriloga_check.tcl with -run compares it with that run's sample.
-veriloga: build/models/rs_idac8.osdi
-	tclsh benches/veriloga_check.tcl -model models/rs_idac8.va -osdi build/models/rs_idac8.osdi
-build/models/rs_idac8.osdi: models/rs_idac8.va
+# models/rs_idac8_coded.va comes from one lin run through rsdac veriloga,
+# and benches/veriloga_check.tcl with -run compares it with that run's sample.
+veriloga: build/models/rs_idac8_coded.osdi
+	tclsh benches/veriloga_check.tcl -model models/rs_idac8_coded.va -osdi build/models/rs_idac8_coded.osdi
+build/models/rs_idac8_coded.osdi: models/rs_idac8_coded.va
 	@mkdir -p build/models
-	openvaf models/rs_idac8.va -o $@
+	openvaf models/rs_idac8_coded.va -o $@
 
 # Run the tool's tests and the numpy check
 # The symbol test reads the block's netlist, so the netlists come first.
+# tests/all.tcl runs the tcltest files and the numpy check's modules side by
+# side, as many at once as nproc gives.
 test: netlist check-calibration $(PYTHON_READY)
-	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q tests/check
+	tclsh tests/all.tcl -python $(PYTHON)
 
 # Calibrate the committed samples and judge their DNL
 # The samples were written by rsdac sample at sigma 15 %, seeds 1 to 3. Each

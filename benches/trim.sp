@@ -9,11 +9,12 @@ Vvss vss 0 0
 Vin vin 0 dc 0.2 ac 1 pwl(0 0.3 1 0.3)
 
 * Step the trim states of the ac runs
-* State 0 turns every component off, state k + 1 turns on component k alone,
-* and state 12 turns every component off and closes phase 2 as well, so
-* that C2 adds to the plate. State 13 opens phase 1 too, which leaves only
-* the phase-1 switch's input side on VIN. A negative state hands the trim
-* lines to the assembly source and the phases to the clock, for the
+* CLK stays high in states 0 to 12, which holds phase 1 closed and phase 2
+* open. State 0 turns every component off, state k + 1 turns on component k
+* alone, and state 12 turns every component off and ties VOUT to VIN, so
+* that C2 adds to the plate. State 13 takes CLK low, which opens phase 1 and
+* leaves only the phase-1 switch's input side on VIN. A negative state hands
+* the trim lines to the assembly source and CLK to the clock, for the
 * transients.
 Vstate state 0 0
 Vassembly assembly 0 0
@@ -29,20 +30,24 @@ Btrim2 trim2 0 V = ((v(state) > 2.5 && v(state) < 3.5) || (v(state) < -0.5 && fl
 Btrim1 trim1 0 V = ((v(state) > 1.5 && v(state) < 2.5) || (v(state) < -0.5 && floor(v(assembly) / 2) - 2 * floor(v(assembly) / 4) > 0.5)) ? {vdd} : 0
 Btrim0 trim0 0 V = ((v(state) > 0.5 && v(state) < 1.5) || (v(state) < -0.5 && v(assembly) - 2 * floor(v(assembly) / 2) > 0.5)) ? {vdd} : 0
 
-* Clock the phases at 1 MHz
-* Phase 1 is high from 0 to 450 ns of each period and phase 2 from 500 ns to
-* 950 ns, with edges of 2 ns, so the phases never overlap. Phase 1 starts
-* high, so that the operating point ties the plate and the chosen
-* components to VIN. Left floating there, they start near 0.57 V at ss and
-* -40 C, where a trim switch barely conducts, and the first transfers
-* carry that charge.
-Vclock1 clock1 0 pulse({vdd} 0 450n 2n 2n 548n 1u)
-Vclock2 clock2 0 pulse(0 {vdd} 500n 2n 2n 448n 1u)
-Bphi1 phi1 0 V = v(state) > 12.5 ? 0 : (v(state) > -0.5 ? {vdd} : v(clock1))
-Bphi2 phi2 0 V = v(state) > 11.5 ? {vdd} : (v(state) < -0.5 ? v(clock2) : 0)
+* Clock the filter at 1 MHz
+* CLK is high from 0 to 450 ns of each period and low from 450 ns to 950 ns,
+* with edges of 2 ns. The filter's clock generator opens phase 1 a few ns
+* after CLK falls and closes phase 2 one gap later, and the same after CLK
+* rises. CLK starts high, so that the operating point ties the plate and
+* the chosen components to VIN through phase 1. Left floating there, they
+* start near 0.57 V at ss and -40 C, where a trim switch barely conducts,
+* and the first transfers carry that charge.
+Vclock clock 0 pulse({vdd} 0 450n 2n 2n 498n 1u)
+Bclk clk 0 V = v(state) > 12.5 ? 0 : (v(state) > -0.5 ? {vdd} : v(clock))
+
+* Tie VOUT to VIN in state 12
+* The filter's clock never closes both phases, so the bench reaches C2 from
+* VIN itself. The tie draws no current in any other state.
+Btie vin vout I = (v(state) > 11.5 && v(state) < 12.5) ? v(vin) - v(vout) : 0
 
 * The filter
-Xdut vdd vss vin vout phi1 phi2 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rs_sclpf
+Xdut vdd vss vin vout clk trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rs_sclpf
 
 * Start the output at the bottom or the top of the signal range
 .param vstart=0.1
@@ -72,21 +77,32 @@ wrdata trim_states.txt plate
 * State 0 counts the phase-1 switch's channel as plate capacitance, but that
 * channel never shares its charge with C2. Each code runs twice, with VOUT
 * starting at 0.1 V and at 0.3 V, and VOUT is read before the first
-* transfer, at 0.5 us, and after the second, at 2 us, where phase 1 next
-* rises. The difference of the two runs shrinks by (1 - a) each transfer,
+* transfer, at 0.45 us where CLK falls, and after the second, at 2 us,
+* 50 ns after CLK rises, where phase 2 has opened again. The difference of the two runs shrinks by (1 - a) each transfer,
 * free of any offset that the switches inject. A single run's reads would
 * have to find a from the curve of one output, which at a near 0.01 left
-* the corner up to 230 Hz off at a tolerance of 1e-4.
+* the corner more than 200 Hz off at a tolerance of 1e-4.
 setplot const
 let fixed_reads = vector(4)
+let gaps = vector(6)
 option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-9
 alter vstate dc = -1
 alter vassembly dc = 0
 tran 200n 2u 0 200n
-meas tran low_before find v(vout) at=0.5u
+meas tran low_before find v(vout) at=0.45u
 meas tran low_after find v(vout) at=2u
 let const.fixed_reads[0] = low_before
 let const.fixed_reads[1] = low_after
+
+* Measure the gaps between the phases
+* Each transient holds three gaps at the 0.6 V crossings: phase 1 falling
+* to phase 2 rising twice, and phase 2 falling to phase 1 rising once.
+meas tran gap_first trig v(xdut.phi1) val=0.6 fall=1 targ v(xdut.phi2) val=0.6 rise=1
+meas tran gap_back trig v(xdut.phi2) val=0.6 fall=1 targ v(xdut.phi1) val=0.6 rise=1
+meas tran gap_second trig v(xdut.phi1) val=0.6 fall=2 targ v(xdut.phi2) val=0.6 rise=2
+let const.gaps[0] = gap_first
+let const.gaps[1] = gap_back
+let const.gaps[2] = gap_second
 
 * Run again from the top
 * reset takes the new start and drops the options, and signoff's sample
@@ -97,10 +113,21 @@ option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-9
 alter vstate dc = -1
 alter vassembly dc = 0
 tran 200n 2u 0 200n
-meas tran high_before find v(vout) at=0.5u
+meas tran high_before find v(vout) at=0.45u
 meas tran high_after find v(vout) at=2u
 let const.fixed_reads[2] = high_before
 let const.fixed_reads[3] = high_after
+meas tran gap_first trig v(xdut.phi1) val=0.6 fall=1 targ v(xdut.phi2) val=0.6 rise=1
+meas tran gap_back trig v(xdut.phi2) val=0.6 fall=1 targ v(xdut.phi1) val=0.6 rise=1
+meas tran gap_second trig v(xdut.phi1) val=0.6 fall=2 targ v(xdut.phi2) val=0.6 rise=2
+let const.gaps[3] = gap_first
+let const.gaps[4] = gap_back
+let const.gaps[5] = gap_second
+
+* Print the shortest gap of the run
+setplot const
+let gap_ns = vecmin(gaps) * 1e9
+print gap_ns
 
 * Write the reads as the sweep's are written below
 setplot new
@@ -141,7 +168,7 @@ let index = 0
 foreach number $swept
   alter vassembly dc = $number
   tran 200n 2u 0 200n
-  meas tran before find v(vout) at=0.5u
+  meas tran before find v(vout) at=0.45u
   meas tran after find v(vout) at=2u
   let const.swept_assembly[index] = $number
   let const.read0[index] = before
@@ -158,7 +185,7 @@ let index = 0
 foreach number $swept
   alter vassembly dc = $number
   tran 200n 2u 0 200n
-  meas tran before find v(vout) at=0.5u
+  meas tran before find v(vout) at=0.45u
   meas tran after find v(vout) at=2u
   let const.read2[index] = before
   let const.read3[index] = after

@@ -6,16 +6,17 @@ Vvss vss 0 0
 
 * Hold the input at the plate's mid-signal bias, then step it
 * The ac runs read the dc value. The transient holds the bottom of the
-* signal range, 0.1 V, through the first clock and steps to its top, 0.3 V,
-* in the gap before the second phase 1.
-Vin vin 0 dc 0.2 ac 1 pwl(0 0.1 975n 0.1 976n 0.3)
+* signal range, 0.1 V, through the first phase 1 and steps to its top, 0.3 V,
+* while phase 2 holds phase 1 open, before the second phase 1.
+Vin vin 0 dc 0.2 ac 1 pwl(0 0.1 925n 0.1 926n 0.3)
 
 * Step the trim states of the ac runs
-* State 0 turns every component off, state k + 1 turns on component k alone,
-* and state 12 turns every component off and closes phase 2 as well, so
-* that C2 adds to the plate. State 13 opens phase 1 too, which leaves only
-* the phase-1 switch's input side on VIN. A negative state hands the trim
-* lines to the code source and the phases to the clock, for the transients.
+* CLK stays high in states 0 to 12, which holds phase 1 closed and phase 2
+* open. State 0 turns every component off, state k + 1 turns on component k
+* alone, and state 12 turns every component off and ties VOUT to VIN, so
+* that C2 adds to the plate. State 13 takes CLK low, which opens phase 1 and
+* leaves only the phase-1 switch's input side on VIN. A negative state hands
+* the trim lines to the code source and CLK to the clock, for the transients.
 Vstate state 0 0
 Vcode code 0 0
 Btrim10 trim10 0 V = ((v(state) > 10.5 && v(state) < 11.5) || (v(state) < -0.5 && floor(v(code) / 1024) - 2 * floor(v(code) / 2048) > 0.5)) ? {vdd} : 0
@@ -30,16 +31,20 @@ Btrim2 trim2 0 V = ((v(state) > 2.5 && v(state) < 3.5) || (v(state) < -0.5 && fl
 Btrim1 trim1 0 V = ((v(state) > 1.5 && v(state) < 2.5) || (v(state) < -0.5 && floor(v(code) / 2) - 2 * floor(v(code) / 4) > 0.5)) ? {vdd} : 0
 Btrim0 trim0 0 V = ((v(state) > 0.5 && v(state) < 1.5) || (v(state) < -0.5 && v(code) - 2 * floor(v(code) / 2) > 0.5)) ? {vdd} : 0
 
-* Clock the phases at 1 MHz
-* Phase 1 is high from 0 to 450 ns of each period and phase 2 from 500 ns to
-* 950 ns, with edges of 2 ns, so the phases never overlap.
-Vclock1 clock1 0 pulse(0 {vdd} 0 2n 2n 448n 1u)
-Vclock2 clock2 0 pulse(0 {vdd} 500n 2n 2n 448n 1u)
-Bphi1 phi1 0 V = v(state) > 12.5 ? 0 : (v(state) > -0.5 ? {vdd} : v(clock1))
-Bphi2 phi2 0 V = v(state) > 11.5 ? {vdd} : (v(state) < -0.5 ? v(clock2) : 0)
+* Clock the filter at 1 MHz
+* CLK is high from 0 to 450 ns of each period and low from 450 ns to 950 ns,
+* with edges of 2 ns. The filter's clock generator opens each phase a few ns
+* after the CLK edge and closes the other one gap later.
+Vclock clock 0 pulse({vdd} 0 450n 2n 2n 498n 1u)
+Bclk clk 0 V = v(state) > 12.5 ? 0 : (v(state) > -0.5 ? {vdd} : v(clock))
+
+* Tie VOUT to VIN in state 12
+* The filter's clock never closes both phases, so the bench reaches C2 from
+* VIN itself. The tie draws no current in any other state.
+Btie vin vout I = (v(state) > 11.5 && v(state) < 12.5) ? v(vin) - v(vout) : 0
 
 * The filter
-Xdut vdd vss vin vout phi1 phi2 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rs_sclpf
+Xdut vdd vss vin vout clk trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 rs_sclpf
 
 * Hold one trim switch apart across the supply
 * A second instance of the kit cell, its gate on, between a level and the
@@ -88,10 +93,10 @@ print vin_side_ff c_off_ff c0_ff c1_ff c2_component_ff c3_ff c4_ff c5_ff c6_ff c
 
 * Step the input at two codes
 * Code 38 is the nominal assembly of mid-code, components 1, 2 and 5 for
-* 32 units, and code 2047 turns on all 11 components. VOUT is read in the
-* gap before each phase 1, after n transfers at (n + 1) us + 965 ns, and
-* three reads four transfers apart give a whatever the offset that the
-* switches inject each clock.
+* 32 units, and code 2047 turns on all 11 components. VOUT is read after
+* n transfers at (n + 1) us + 965 ns, 15 ns after CLK rises, where phase 2
+* has opened, and three reads four transfers apart give a whatever the
+* offset that the switches inject each clock.
 let codes = vector(2)
 let codes[0] = 38
 let codes[1] = 2047
@@ -112,12 +117,13 @@ while index < 2
   * Read how far the largest component settles in each phase
   * Component 5 of 26 units lies on both codes. Phase 1 of the second clock
   * takes it from the old output to the stepped input, and phase 2 shares
-  * it with VOUT.
-  meas tran bank_start find v(xdut.bank5) at=1.0u
+  * it with VOUT. Each read comes just before the CLK edge that ends its
+  * phase, since the phase itself ends a few ns after the edge.
+  meas tran bank_start find v(xdut.bank5) at=0.95u
   meas tran input find v(vin) at=1.449u
   meas tran bank_one find v(xdut.bank5) at=1.449u
-  meas tran bank_shared find v(xdut.bank5) at=1.5u
-  meas tran out_shared find v(vout) at=1.5u
+  meas tran bank_shared find v(xdut.bank5) at=1.45u
+  meas tran out_shared find v(vout) at=1.45u
   meas tran bank_two find v(xdut.bank5) at=1.949u
   meas tran out_two find v(vout) at=1.949u
   let settle_one[index] = abs(input - bank_one) / abs(input - bank_start) * 100

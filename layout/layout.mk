@@ -49,3 +49,25 @@ check-ring:
 check-antenna:
 	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_antenna.tcl \
 	    build/gds/rs_idac8.gds rs_idac8 </dev/null
+
+# Draw the filter's cells
+# One Magic run draws each cell from the filter's generators, with the
+# cells below it, so that each cell's GDS holds its whole hierarchy.
+FILTER_LAYOUT_CELLS := rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf_clock rs_sclpf
+FILTER_GDS := $(FILTER_LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(FILTER_GDS)
+$(FILTER_GDS): build/gds/%.gds: $(LAYOUT_SCRIPTS) $(LAYOUT_PARAMS)
+	@mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/sclpf_build.tcl $* </dev/null
+
+# Check the filter's guard ring and antennas too
+# The checks read the layout that make drew last, as the block's do.
+.PHONY: check-ring-sclpf check-antenna-sclpf
+check-ring: check-ring-sclpf
+check-antenna: check-antenna-sclpf
+check-ring-sclpf:
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_ring.tcl \
+	    build/gds/rs_sclpf.gds rs_sclpf </dev/null
+check-antenna-sclpf:
+	$(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/check_antenna.tcl \
+	    build/gds/rs_sclpf.gds rs_sclpf </dev/null

@@ -13,7 +13,7 @@ namespace eval ::rsdac::netlist {
         }
     }
     variable cells {rs_unit rs_unit_dummy rs_ref rs_vbc rs_idac8}
-    variable filter_cells {rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf}
+    variable filter_cells {rs_cap_unit rs_trim_switch rs_phase_switch rs_sclpf_clock rs_sclpf}
 
     # Group the filter's bank as UN at this width, which its pins follow
     variable bank_bits 6
@@ -41,7 +41,8 @@ proc ::rsdac::netlist::ports {cell} {
         rs_cap_unit     {return {TOP BOT}}
         rs_trim_switch  {return {A B EN VDD VSS}}
         rs_phase_switch {return {A B EN VDD VSS}}
-        rs_sclpf        {return [concat {VDD VSS VIN VOUT PHI1 PHI2} [trim_pins]]}
+        rs_sclpf_clock  {return {CLK PHI1 PHI2 VDD VSS}}
+        rs_sclpf        {return [concat {VDD VSS VIN VOUT CLK} [trim_pins]]}
     }
     ::rsdac::refuse "unknown cell '$cell'; the cells are [cells]"
 }
@@ -69,8 +70,9 @@ proc ::rsdac::netlist::trim_pins {} {
 
 # List the filter's instances
 # The bank's components hang on their trim switches from the common plate,
-# and the phase switches move the plate between VIN and VOUT. Every unit and
-# every unit of C2 is its own instance of the unit cell.
+# and the phase switches move the plate between VIN and VOUT. The clock
+# generator makes the phases from CLK. Every unit and every unit of C2 is
+# its own instance of the unit cell.
 proc ::rsdac::netlist::filter_instances {params} {
     set bits [dict get $params bank_bits]
     if {$bits != $::rsdac::netlist::bank_bits} {
@@ -81,8 +83,9 @@ proc ::rsdac::netlist::filter_instances {params} {
     if {$count < 1 || $count != int($count)} {
         ::rsdac::refuse "c2_units must be a whole number of at least 1, not $count"
     }
-    set lines [list "Xphase1 VIN plate PHI1 VDD VSS rs_phase_switch" \
-        "Xphase2 plate VOUT PHI2 VDD VSS rs_phase_switch"]
+    set lines [list "Xclock CLK phi1 phi2 VDD VSS rs_sclpf_clock" \
+        "Xphase1 VIN plate phi1 VDD VSS rs_phase_switch" \
+        "Xphase2 plate VOUT phi2 VDD VSS rs_phase_switch"]
     set component 0
     foreach weight [::rsdac::weights::nominal un $bits] {
         lappend lines "Xtrim$component plate bank$component TRIM\[$component\] VDD VSS\
@@ -116,6 +119,59 @@ proc ::rsdac::netlist::switch_devices {kit params kind} {
             [dict get $p inverter_n_l] $length] \
         [device $kit MIP ENB EN VDD VDD pfet_01v8 [dict get $p inverter_p_w] \
             [dict get $p inverter_p_l] $length]]
+}
+
+# List the clock generator's devices
+# CLK and its inverse drive two cross-coupled NOR gates. Each gate's output
+# runs through the delay stages and two inverters to its phase, which feeds
+# the other gate back, so a phase rises only after the other has fallen
+# through the whole chain. Odd stages pull down through the long nfet and
+# even stages pull up through the long pfet.
+proc ::rsdac::netlist::clock_devices {kit params} {
+    set p $params
+    set stages [dict get $p clock_stages]
+    if {$stages < 0 || $stages != int($stages) || int($stages) % 2} {
+        ::rsdac::refuse "clock_stages must be an even whole number, not $stages"
+    }
+    set length [dict get $p junction_length]
+    set n [list [dict get $p inverter_n_w] [dict get $p inverter_n_l]]
+    set p_short [list [dict get $p inverter_p_w] [dict get $p inverter_p_l]]
+    set n_long [list [dict get $p clock_delay_n_w] [dict get $p clock_delay_n_l]]
+    set p_long [list [dict get $p clock_delay_p_w] [dict get $p clock_delay_p_l]]
+
+    # Invert CLK
+    set lines [list [device $kit MCN clock_bar CLK VSS VSS nfet_01v8 {*}$n $length] \
+        [device $kit MCP clock_bar CLK VDD VDD pfet_01v8 {*}$p_short $length]]
+
+    # Draw each phase's gate, chain and drivers
+    foreach phase {1 2} input {clock_bar CLK} other {PHI2 PHI1} {
+        set gate nor$phase
+        lappend lines \
+            [device $kit MNA$phase $gate $input VSS VSS nfet_01v8 {*}$n $length] \
+            [device $kit MNB$phase $gate $other VSS VSS nfet_01v8 {*}$n $length] \
+            [device $kit MPA$phase series$phase $input VDD VDD pfet_01v8 {*}$p_short $length] \
+            [device $kit MPB$phase $gate $other series$phase VDD pfet_01v8 {*}$p_short $length]
+        set node $gate
+        for {set stage 1} {$stage <= int($stages)} {incr stage} {
+            set out delay${phase}_$stage
+            if {$stage % 2} {
+                lappend lines \
+                    [device $kit MDN${phase}_$stage $out $node VSS VSS nfet_01v8 {*}$n_long $length] \
+                    [device $kit MDP${phase}_$stage $out $node VDD VDD pfet_01v8 {*}$p_short $length]
+            } else {
+                lappend lines \
+                    [device $kit MDN${phase}_$stage $out $node VSS VSS nfet_01v8 {*}$n $length] \
+                    [device $kit MDP${phase}_$stage $out $node VDD VDD pfet_01v8 {*}$p_long $length]
+            }
+            set node $out
+        }
+        lappend lines \
+            [device $kit MEN$phase drive$phase $node VSS VSS nfet_01v8 {*}$n $length] \
+            [device $kit MEP$phase drive$phase $node VDD VDD pfet_01v8 {*}$p_short $length] \
+            [device $kit MFN$phase PHI$phase drive$phase VSS VSS nfet_01v8 {*}$n $length] \
+            [device $kit MFP$phase PHI$phase drive$phase VDD VDD pfet_01v8 {*}$p_short $length]
+    }
+    return $lines
 }
 
 # List the block's instances
@@ -272,6 +328,9 @@ proc ::rsdac::netlist::devices {cell params} {
         }
         rs_phase_switch {
             set lines [switch_devices $kit $p phase]
+        }
+        rs_sclpf_clock {
+            set lines [clock_devices $kit $p]
         }
         rs_sclpf {
             set lines [filter_instances $p]

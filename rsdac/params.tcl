@@ -12,6 +12,7 @@ namespace eval ::rsdac::params {
         bank_bits unit_w unit_l c2_units junction_length
         trim_n_w trim_n_l trim_p_w trim_p_l phase_n_w phase_n_l phase_p_w phase_p_l
         inverter_n_w inverter_n_l inverter_p_w inverter_p_l
+        clock_stages clock_delay_n_w clock_delay_n_l clock_delay_p_w clock_delay_p_l
     }
 }
 

@@ -52,3 +52,24 @@ param inverter_n_w 0.42
 param inverter_n_l 0.15
 param inverter_p_w 0.84
 param inverter_p_l 0.15
+
+# Size the clock generator
+# Two cross-coupled NOR gates make the phases from CLK, and each phase comes
+# back to the other gate through a chain of delay stages, an even count.
+# The first stage of a pair pulls down through a long nfet and the second
+# pulls up through a long pfet, so the chain delays each phase's rise and
+# barely its fall. The gap between the phases is that rise delay, 14 ns at
+# ff, 1.26 V and 85 C, where it is least.
+param clock_stages 2
+param clock_delay_n_w 0.42
+param clock_delay_n_l 6.0
+param clock_delay_p_w 0.42
+param clock_delay_p_l 6.0
+
+# Set the array's floor plan
+# The 63 bank units and the 268 units of C2 fill a core of 24 columns and
+# 14 rows in common centroid, with 5 tied-off units, inside a ring of
+# tied-off units. At most five nets share a row, which sets the height of
+# the channel under each row.
+param array_columns 24
+param array_rows 14

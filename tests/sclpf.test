@@ -72,14 +72,14 @@ proc committed_report {} {
 
 # The bank holds 63 units and C2 268, each one MIM, and each of the 13
 # switches a transmission gate and its inverter, so 331 MIMs and 52 fets.
-test filter-1 {the filter holds 383 kit devices and 344 instances} -body {
+test filter-1 {the filter holds 409 kit devices and 345 instances} -body {
     set out [fresh filter]
     lassign [run netlist -block rs_sclpf -out $out] code
     set texts [filter_cells $out]
     list $code [flat_devices $texts rs_sclpf] \
         [regexp -all -line {^X} [dict get $texts rs_sclpf]] \
         [regexp -all -line {^X\S+ VOUT VSS rs_cap_unit$} [dict get $texts rs_sclpf]]
-} -result {0 383 344 268}
+} -result {0 409 345 268}
 
 test filter-2 {no ideal element and no m= stands in any filter cell} -body {
     set out [fresh filter_ideal]
@@ -118,7 +118,7 @@ test filter-4 {the filter's ports come in order, TRIM[10] first} -body {
     run netlist -block rs_sclpf -out $out
     regexp -line {^\.subckt rs_sclpf (.*)$} [dict get [filter_cells $out] rs_sclpf] -> ports
     set ports
-} -result {VDD VSS VIN VOUT PHI1 PHI2 TRIM[10] TRIM[9] TRIM[8] TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]}
+} -result {VDD VSS VIN VOUT CLK TRIM[10] TRIM[9] TRIM[8] TRIM[7] TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]}
 
 test filter-5 {each component hangs its units on its own trim switch} -body {
     set out [fresh filter_bank]
@@ -131,13 +131,14 @@ test filter-5 {each component hangs its units on its own trim switch} -body {
     list $counts [regexp -all -line {^Xtrim[0-9]+ plate bank[0-9]+ TRIM\[[0-9]+\] VDD VSS rs_trim_switch$} $text]
 } -result {{1 2 4 7 13 26 1 2 4 1 2} 11}
 
-test filter-6 {the phase switches move the plate between VIN and VOUT} -body {
+test filter-6 {the phase switches move the plate between VIN and VOUT on the clock's phases} -body {
     set out [fresh filter_phase]
     run netlist -block rs_sclpf -out $out
     set text [dict get [filter_cells $out] rs_sclpf]
-    list [regexp -line {^Xphase1 VIN plate PHI1 VDD VSS rs_phase_switch$} $text] \
-        [regexp -line {^Xphase2 plate VOUT PHI2 VDD VSS rs_phase_switch$} $text]
-} -result {1 1}
+    list [regexp -line {^Xclock CLK phi1 phi2 VDD VSS rs_sclpf_clock$} $text] \
+        [regexp -line {^Xphase1 VIN plate phi1 VDD VSS rs_phase_switch$} $text] \
+        [regexp -line {^Xphase2 plate VOUT phi2 VDD VSS rs_phase_switch$} $text]
+} -result {1 1 1}
 
 test filter-7 {make writes the filter's netlist} -body {
     set output [exec make -C $root -n -B all 2>@1]
@@ -246,6 +247,28 @@ test trim-corner {a corner that the specification does not name is refused} -bod
     lassign [run trim -corner sf -folder [fresh trim_sf]] code output
     list $code [string match "*corner 'sf' is not known*" $output]
 } -result {1 1}
+
+# Write a read file of the trim run, one swept code a line
+# Each line repeats its order before the assembly and before each of the
+# four reads, as wrdata writes them.
+proc reads_file {name orders} {
+    set lines {}
+    foreach order $orders {
+        lappend lines "$order 5 $order 0.1 $order 0.2 $order 0.3 $order 0.4"
+    }
+    return [scratch_file $name [join $lines \n]\n]
+}
+
+test trim-reads-1 {a read file in order gives the assembly and four reads of each line} -body {
+    ::rsdac::sclpf::read_reads [reads_file reads_order.txt {0 1}]
+} -result {{5 0.1 0.2 0.3 0.4} {5 0.1 0.2 0.3 0.4}}
+
+foreach {name order} {below 0 above 2} {
+    test trim-reads-$name "a second line whose order lies $name its place is refused" -body {
+        set path [reads_file reads_$name.txt [list 0 $order]]
+        list [catch {::rsdac::sclpf::read_reads $path} message] $message
+    } -match glob -result "1 {read file *reads_$name.txt line 2: order $order where 1 belongs}"
+}
 
 # Hand check of the committed report: a unit is 2 fF/um2 x (1 + 0.15 um)^2 =
 # 2.645 fF by the kit's typical MIM parameters, and component 5 holds 25 units
