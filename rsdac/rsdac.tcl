@@ -81,7 +81,7 @@ proc ::rsdac::help {required optional about} {
 }
 
 # Load the parts
-foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin settle expiry views veriloga sclpf mc200 datasheet} {
+foreach part {params netlist weights metrics files search sample calibrate study pelgrom size place ring antenna lin settle expiry drift views veriloga sclpf mc200 datasheet} {
     source [file join $::rsdac::home $part.tcl]
 }
 
