@@ -33,9 +33,9 @@ Btemp temperature 0 V = temper
 
 * Hold one event-driven node
 * With an event-driven instance in the circuit, ngspice solves each point of
-* a dc sweep from the one before and only the first point of each
-* temperature afresh. Without one, under the HSPICE compatibility that
-* signoff sets, all 176 points start afresh by gmin stepping.
+* a dc sweep from the one before and only the first point of each state
+* afresh. Without one, under the HSPICE compatibility that signoff sets,
+* all 176 points start afresh by gmin stepping.
 Aidle idle idle_level
 .model idle_level d_pulldown
 
@@ -49,12 +49,50 @@ Xdut vdd vss iref iout sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 se
 * the default reltol of 1e-3, so the sweep runs at 1e-5.
 option noopiter reltol=1e-5
 
-* Sweep the states at each temperature
-* The outer sweep sets the temperature, so the corner's own temperature
-* takes no part. The post script calibrates at every temperature of the
-* sweep and uses each table at every other.
-dc Vstate 0 15 1 temp -40 85 12.5
+* Save the output current, the state and the temperature alone
+* The loop that orders the states below takes seconds in a plot of every
+* node.
+save i(vout) v(state) v(temperature)
+
+* Sweep the temperature at each state
+* The inner sweep steps the temperature, so each point starts from the same
+* state 12.5 C away, in about 4 iterations where a switched component takes
+* 15. It runs from 85 C down, where a fresh point needs fewer gmin steps
+* than at -40 C. The corner's own temperature takes no part.
+dc temp 85 -40 -12.5 Vstate 0 15 1
 let level = -i(vout)
-wrdata expiry_states.txt v(temperature) level
+
+* Write the states in the order of temperature
+* The post script reads each temperature's 16 states as one block, rising
+* from -40 C, so row rise * 16 + chosen takes the sweep's point of state
+* chosen at the rise-th temperature from the coldest. The state and the
+* temperature come from the sweep itself, so the post script checks the
+* order. A sweep that stops early writes no file, and the post script
+* refuses the run.
+let states = 16
+let temperatures = 11
+let count = length(level)
+if count = states * temperatures
+  let row_state = vector(count)
+  let row_temperature = vector(count)
+  let row_current = vector(count)
+  let rise = 0
+  while rise < temperatures
+    let chosen = 0
+    while chosen < states
+      let row = rise * states + chosen
+      let point = chosen * temperatures + temperatures - 1 - rise
+      let row_state[row] = v(state)[point]
+      let row_temperature[row] = v(temperature)[point]
+      let row_current[row] = level[point]
+      let chosen = chosen + 1
+    end
+    let rise = rise + 1
+  end
+  setscale row_state
+  wrdata expiry_states.txt row_temperature row_current
+else
+  echo expiry: the sweep stopped after $&count points
+end
 .endc
 .end

@@ -71,9 +71,9 @@ shell tclsh $ROOT/bin/rsdac lin-calibrate -states lin_states.txt -criterion dnl
 
 * Sweep the calibrated table in phase 2
 * Gear integration keeps i(vout) free of the trapezoidal rule's ringing. The
-* stop time covers the longest sweep, 14 codes of 6 us, and 1 us more.
+* stop time covers the longest sweep, 14 codes of 4 us, and 1 us more.
 option method=gear
-tran 10n 85u 0 0.4u
+tran 10n 57u 0 0.4u
 wrdata lin_wave.txt i(vout)
 .endc
 .end

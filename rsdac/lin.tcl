@@ -3,10 +3,12 @@
 namespace eval ::rsdac::lin {
     # Set the run's timing in seconds
     # Phase 2 holds each swept code for one hold and samples it at the end,
-    # where the clock steps the table to the next code. VBC recovers slowest
-    # at ss and -40 C, where a hold of 4 us left a swept code 0.0024 LSB off
-    # its settled level and 6 us leaves less than 0.0001 LSB.
-    variable hold 6e-6
+    # where the clock steps the table to the next code. The settling bench's
+    # slowest step reaches 0.1 LSB 1.65 us after its edge, at ss and -40 C,
+    # where VBC recovers with a time constant of 0.74 us. The hold adds three
+    # time constants and rounds up, which leaves that step about 0.004 LSB
+    # from its final level.
+    variable hold 4e-6
     variable load_start 10e-9
     variable load_end 100e-9
 
@@ -147,6 +149,52 @@ proc ::rsdac::lin::clock_text {} {
             "[format %.6g [expr {($k + 0.5) * $hold}]] 0s 0s"
     }
     return [join $lines \n]\n
+}
+
+# Check the clock that stepped the table
+# A folder written under another hold would be sampled in the middle of its
+# codes, so every rising edge must fall where clock_text puts it, at the end
+# of each hold of the longest sweep.
+proc ::rsdac::lin::check_clock {path} {
+    variable hold
+    variable pairs
+    if {![file isfile $path]} {
+        ::rsdac::refuse "clock $path is missing"
+    }
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+
+    # Read each time and the states of CLK and LOAD
+    set rises {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^(\S+) ([01])s ([01])s$} $line -> time clock load]
+                || ![regexp $::rsdac::files::number $time]} {
+            ::rsdac::refuse "clock $path line $number: '$line' is no time with the states of CLK and LOAD"
+        }
+        if {$clock} {
+            lappend rises $time
+        }
+    }
+
+    # Compare the rising edges with the hold's
+    # clock_text writes each time to six digits, which give every edge of
+    # the sweep exactly, so 1 ps leaves room for rounding alone.
+    set count [expr {1 + 2 * $pairs}]
+    if {[llength $rises] != $count} {
+        ::rsdac::refuse "clock $path rises [llength $rises] times, where the sweep wants $count"
+    }
+    set index 0
+    foreach rise $rises {
+        incr index
+        set wanted [expr {$index * $hold}]
+        if {abs($rise - $wanted) > 1e-12} {
+            ::rsdac::refuse [format "clock %s rises at %g s, where a hold of %g s wants %g s" \
+                $path $rise $hold $wanted]
+        }
+    }
 }
 
 # Start a run's folder
@@ -391,9 +439,11 @@ proc ::rsdac::lin::judge_run {folder wave_path} {
     variable sequence_file
     variable stamp_file
     variable states_file
+    variable clock_file
     variable pairs
     variable bits
     lassign [components [read_states [file join $folder $states_file]]] off currents
+    check_clock [file join $folder $clock_file]
     set wave [read_wave $wave_path]
     lassign [read_table [file join $folder $table_file]] numbers rom
     check_stamp [file join $folder $stamp_file] $rom $currents

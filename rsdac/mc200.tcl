@@ -149,6 +149,7 @@ proc ::rsdac::mc200::predict {folder} {
 proc ::rsdac::mc200::swept {folder levels} {
     lassign [::rsdac::metrics::central $::rsdac::lin::bits $::rsdac::lin::delta] low high
     set codes [::rsdac::lin::read_sequence [file join $folder $::rsdac::lin::sequence_file]]
+    ::rsdac::lin::check_clock [file join $folder $::rsdac::lin::clock_file]
     set wave_path [file join $folder lin_wave.txt]
     set wave [::rsdac::lin::read_wave $wave_path]
     set lsb [expr {([lindex $levels $high] - [lindex $levels $low]) / ($high - $low)}]

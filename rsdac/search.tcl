@@ -57,11 +57,15 @@ proc ::rsdac::search::better {error count number best_error best_count best_numb
 
 # Sort every subset sum
 # Subset sums are built by doubling in canonical order, so a sum's index is
-# its assembly number. Gives the sums and their order.
+# its assembly number. Gives the sums and their order. The list grows in
+# place, since concat would turn it into a string and the sort would then
+# parse every sum, which made this step about 20 times slower.
 proc ::rsdac::search::subset_sums {weights} {
     set sums {0.0}
     foreach weight $weights {
-        set sums [concat $sums [lmap sum $sums {expr {$sum + $weight}}]]
+        foreach sum $sums {
+            lappend sums [expr {$sum + $weight}]
+        }
     }
     return [list $sums [lsort -real -indices $sums]]
 }
@@ -316,6 +320,7 @@ proc ::rsdac::search::least_dnl {sums lists low high} {
     variable tie
     set choice [lmap list $lists {lindex $list 0}]
     set levels [lmap list $lists {lmap number $list {lindex $sums $number}}]
+    set places [lmap list $lists {lsearch -all $list *}]
     set best {}
     set span [expr {double($high - $low)}]
     set low_levels [lindex $levels $low]
@@ -337,7 +342,7 @@ proc ::rsdac::search::least_dnl {sums lists low high} {
             set dropped 0
             for {set code [expr {$low + 1}]} {$code <= $high} {incr code} {
                 set here [lindex $levels $code]
-                set indices [expr {$code == $high ? [list $end] : [lsearch -all $here *]}]
+                set indices [expr {$code == $high ? [list $end] : [lindex $places $code]}]
                 set next_worst {}
                 set next_ranks {}
                 set next_levels {}
@@ -345,11 +350,10 @@ proc ::rsdac::search::least_dnl {sums lists low high} {
                 foreach j $indices {
                     set level [expr {[lindex $here $j] / $lsb}]
                     set pick 0
-                    set kept {}
                     foreach before $previous before_worst $worst before_rank $ranks {
                         set value [expr {max($before_worst, abs($level - $before - 1.0))}]
                         set rank [expr {$before_rank + $j}]
-                        if {$kept eq "" || $value < $kept - $tie
+                        if {!$pick || $value < $kept - $tie
                             || ($value <= $kept + $tie && $rank < $kept_rank)} {
                             set kept $value
                             set kept_rank $rank
@@ -366,7 +370,7 @@ proc ::rsdac::search::least_dnl {sums lists low high} {
                 set ranks $next_ranks
                 set previous $next_levels
                 lappend back $from
-                if {$best ne "" && [tcl::mathfunc::min {*}$worst] > [lindex $best 0] + $tie} {
+                if {[llength $best] && [tcl::mathfunc::min {*}$worst] > [lindex $best 0] + $tie} {
                     set dropped 1
                     break
                 }
@@ -378,13 +382,13 @@ proc ::rsdac::search::least_dnl {sums lists low high} {
             # Keep the best pair of ends
             set value [lindex $worst 0]
             set rank [lindex $ranks 0]
-            if {$best eq "" || $value < [lindex $best 0] - $tie
+            if {![llength $best] || $value < [lindex $best 0] - $tie
                 || ($value <= [lindex $best 0] + $tie && $rank < [lindex $best 1])} {
                 set best [list $value $rank $first $back]
             }
         }
     }
-    if {$best eq ""} {
+    if {![llength $best]} {
         ::rsdac::refuse "no pair of end candidates gives a rising range, so no LSB can be formed"
     }
 

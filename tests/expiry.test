@@ -353,4 +353,67 @@ test expiry-table-refuse-5 {a matrix row of the wrong length is refused} -body {
     list $code [string match "*holds '-40.0 0.01', which is no row of numbers*" $output]
 } -result {1 1}
 
+# Run the bench's deck on a stand-in block
+# The stand-in draws (k + 1) * 100 nA from SEL[k], 0.4 % more per C, and a
+# leakage of 100 pA, so every state's current at every temperature is known.
+proc stand_in_run {name edits} {
+    set fh [open [file join $::root benches expiry.sp] r]
+    set deck [read $fh]
+    close $fh
+    set ports [lmap k {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} {format "SEL\[%d\]" $k}]
+    set lines [list ".param vdd=1.2" ".subckt rs_idac8 VDD VSS IREF IOUT [join $ports]" \
+        "Rref IREF VSS 100k"]
+    for {set k 0} {$k < 15} {incr k} {
+        lappend lines "B$k IOUT VSS I = v(SEL\[$k\]) / {vdd} * [expr {$k + 1}]e-7\
+            * (1 + 0.004 * (temper - 27))"
+    }
+    lappend lines "Bleak IOUT VSS I = 1e-10 * (1 + 0.01 * (temper - 27))" ".ends"
+    set deck [string map [list "\n.control\n" "\n[join $lines \n]\n.control\n"] $deck]
+    foreach {from to} $edits {
+        if {[string first $from $deck] < 0} {
+            error "the expiry deck holds no '$from'"
+        }
+        set deck [string map [list $from $to] $deck]
+    }
+    set folder [fresh $name]
+    file mkdir $folder
+    set fh [open [file join $folder run.sp] w]
+    puts -nonewline $fh $deck
+    close $fh
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b run.sp 2>@1} output
+    cd $here
+    return [list $folder $output]
+}
+
+# Give the stand-in's current in a state at a temperature
+proc stand_in_current {state temperature} {
+    set leakage [expr {1e-10 * (1 + 0.01 * ($temperature - 27))}]
+    expr {$leakage + $state * 1e-7 * (1 + 0.004 * ($temperature - 27))}
+}
+
+test expiry-deck-1 {the bench writes each temperature's states in the order the post script reads} -body {
+    lassign [stand_in_run deck_order {}] folder output
+    set path [file join $folder $::rsdac::expiry::states_file]
+    set blocks [::rsdac::expiry::read_states $path]
+    set temperatures [lmap block $blocks {lindex $block 0}]
+    ::rsdac::expiry::check_sweep $path $temperatures [::rsdac::expiry::sweep]
+    set worst 0.0
+    foreach block $blocks {
+        lassign $block temperature levels
+        for {set state 0} {$state < 16} {incr state} {
+            set expected [stand_in_current $state $temperature]
+            set worst [expr {max($worst, abs([lindex $levels $state] - $expected) / $expected)}]
+        }
+    }
+    list [llength $blocks] [expr {$worst < 1e-6}]
+} -result {11 1}
+
+test expiry-deck-2 {a sweep one temperature short writes no states} -body {
+    lassign [stand_in_run deck_short {"dc temp 85 -40 -12.5" "dc temp 85 -27.5 -12.5"}] folder output
+    list [file exists [file join $folder $::rsdac::expiry::states_file]] \
+        [string match "*expiry: the sweep stopped after 160 points*" $output]
+} -result {0 1}
+
 cleanupTests

@@ -39,11 +39,13 @@ proc wave_text {levels} {
     return [join $lines \n]\n
 }
 
-# Run phase 1 in a folder and give the folder, sequence and predicted levels
+# Start a run, calibrate from phase 1 and give the folder, sequence and
+# predicted levels
 # The predicted level of a code is the sum of its components over state 0.
 proc calibrated_run {name} {
     set folder [fresh $name]
     file mkdir $folder
+    ::rsdac::lin::start_files $folder
     set currents [sample_currents]
     set states [file join $folder lin_states.txt]
     set fh [open $states w]
@@ -377,11 +379,11 @@ test lin-wave-one {a waveform of one point is refused} -body {
         [string match "*holds fewer than two points*" $message]
 } -result {1 1}
 
-# Check a one-word table's stamp, which records 1e-7 and 2e-7 A, against
-# the run's own currents
-proc small_stamp {name measured} {
+# Check a one-word table's stamp, which records 1e-7 and 2e-7 A unless told
+# otherwise, against the run's own currents
+proc small_stamp {name measured {recorded {1e-7 2e-7}}} {
     set rom 0000\n
-    set components [dict create bits 2 grouping bw values {1e-7 2e-7}]
+    set components [dict create bits 2 grouping bw values $recorded]
     set path [scratch_file $name [::rsdac::calibrate::stamp components.txt $components 2 $rom]]
     list [catch {::rsdac::lin::check_stamp $path $rom $measured} message] $message
 }
@@ -396,6 +398,13 @@ foreach {name measured} {below 2.1e-7 above 1.9e-7} {
         list $failed [string match "*stamp current 1 is 2e-7 A, but this run measured $measured A*" $message]
     } -result {1 1}
 }
+
+# Calibrate refuses a component of zero or less, so only a stamp written by
+# other means records one. The check then bounds the difference by the
+# size of the run's current.
+test lin-stamp-negative {a stamp current below zero that equals the run's is taken} -body {
+    small_stamp stamp_negative.txt {1e-7 -2e-7} {1e-7 -2e-7}
+} -result {0 {}}
 
 test lin-sequence-read {a sequence up to the ROM's last code is read} -body {
     ::rsdac::lin::read_sequence [scratch_file sequence_read.hex "0000\n0006\n03ff\n"]
@@ -548,5 +557,85 @@ test lin-points-home {operating points refuse a run without its start-up file} -
     list [catch {::rsdac::lin::operating_points $folder points "* deck\n" {off 0} $folder} message] \
         [string match "*no .spiceinit*" $message]
 } -result {1 1}
+
+# Hold the run's clock to the hold
+# A folder written under another hold would be sampled in the middle of its
+# codes, so judging refuses a clock whose edges lie elsewhere.
+
+# Judge a run after a script changes its clock's lines
+# A script that leaves no line removes the clock.
+proc clock_run {name change} {
+    lassign [calibrated_run $name] folder sequence levels currents
+    finish_run $folder $sequence $levels $currents
+    set path [file join $folder lin_clock.txt]
+    set fh [open $path r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set lines [apply [list {lines} $change] $lines]
+    if {[llength $lines]} {
+        set fh [open $path w]
+        puts $fh [join $lines \n]
+        close $fh
+    } else {
+        file delete $path
+    }
+    list [catch {::rsdac::lin::judge_run $folder [file join $folder lin_wave.txt]} message] $message
+}
+
+# Move the last rising edge of a clock by a time in seconds
+proc move_last_rise {lines offset} {
+    set index [lindex [lsearch -all -regexp $lines { 1s [01]s$}] end]
+    lassign [lindex $lines $index] time clock load
+    lset lines $index "[format %.12g [expr {$time + $offset}]] $clock $load"
+    return $lines
+}
+
+test lin-clock-hold {the clock that the run starts with is taken} -body {
+    lassign [clock_run clock_hold {return $lines}] failed
+    set failed
+} -result 0
+
+foreach {name offset expected} {late-past 2e-12 1 late-under 0.5e-12 0 early-past -2e-12 1} {
+    test lin-clock-$name "a clock whose last edge moves by $offset s" -body {
+        lassign [clock_run clock_$name "move_last_rise \$lines $offset"] failed message
+        list $failed [expr {!$failed || [string match "*lin_clock.txt rises at *, where a hold of 4e-06 s wants 5.2e-05 s" $message]}]
+    } -result [list $expected 1]
+}
+
+test lin-clock-old {a clock written under the earlier hold of 6 us is refused} -body {
+    lassign [clock_run clock_old {
+        lmap line $lines {
+            lassign $line time clock load
+            string cat [format %.6g [expr {$time > 1e-6 ? $time * 1.5 : $time}]] " $clock $load"
+        }
+    }] failed message
+    list $failed [string match "*rises at 6e-06 s, where a hold of 4e-06 s wants 4e-06 s" $message]
+} -result {1 1}
+
+test lin-clock-short {a clock without its last edge is refused} -body {
+    lassign [clock_run clock_short {lrange $lines 0 end-2}] failed message
+    list $failed [string match "*rises 12 times, where the sweep wants 13" $message]
+} -result {1 1}
+
+test lin-clock-missing {a run without its clock is refused} -body {
+    lassign [clock_run clock_missing {list}] failed message
+    list $failed [string match "clock *lin_clock.txt is missing" $message]
+} -result {1 1}
+
+foreach {name line} {word {8e-06 1s high} time {8e-6us 1s 0s} short {8e-06 1s} nan {nan 1s 0s}} {
+    test lin-clock-garbled-$name "a clock line '$line' is refused" -body {
+        lassign [clock_run clock_garbled_$name "linsert \$lines 3 {$line}"] failed message
+        list $failed [string match "*lin_clock.txt line 4: '$line' is no time with the states of CLK and LOAD" $message]
+    } -result {1 1}
+}
+
+test lin-deck-2 {the deck stops within one hold of the longest sweep's last sample} -body {
+    set fh [open [file join $root benches lin.sp] r]
+    set deck [read $fh]
+    close $fh
+    regexp -line {^tran \S+ (\S+)} $deck -> stop_time
+    set last [expr {(2 + 2 * $::rsdac::lin::pairs) * $hold}]
+    expr {[deck_value $stop_time] <= $last + $hold}
+} -result 1
 
 cleanupTests

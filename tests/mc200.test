@@ -7,8 +7,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # full scales:
 #
 #   sample  dnl_cal_lsb  h8_bits  h10_bits  superposition_lsb  ifs_ua
-#   1       0.0383534    7.92325  9.89321   4.81814e-10        25.9
-#   2       0.0175073    7.92325  9.92092   3.18204e-10        26.3
+#   1       0.0383534    7.92325  9.89321   4.76969e-10        25.9
+#   2       0.0175073    7.92325  9.92092   3.18103e-10        26.3
 #   3       0.0181183    7.92316  9.91723   4.091e-10          25.5
 set three [file join $cases mc200 spec]
 
@@ -63,7 +63,7 @@ test mc200-1 {the mean and worst of three runs, by hand} -body {
     }
     set result
 } -result [concat {0.02465967 0.0383534 1 0.0175073 2 7.92322 7.92316 3 1 9.91045333 9.89321 1} \
-    {4.81814e-10 1 25.900000 25.5 3 26.3 2}]
+    {4.76969e-10 1 25.900000 25.5 3 26.3 2}]
 
 # Give rows of one figure with the values in sample order
 proc value_rows {values} {
@@ -194,6 +194,12 @@ test mc200-refuse-5 {a garbled full scale is refused} -body {
         replace [file join $folder dc tt_temp_27.0_sample_1 run.log] "ifs_ua = 2.59e+01x\n"
     }]
 } -match glob -result {1 {*sample_1/run.log: ifs_ua = '2.59e+01x' is not a finite number}}
+
+test mc200-refuse-5b {a full scale of -1e301 is refused} -body {
+    refusal [broken_runs huge_dc {
+        replace [file join $folder dc tt_temp_27.0_sample_1 run.log] "ifs_ua = -1e301\n"
+    }]
+} -match glob -result {1 {*sample_1/run.log: ifs_ua = '-1e301' is not a finite number}}
 
 test mc200-refuse-6 {a run whose post script did not run is refused} -body {
     refusal [broken_runs no_post {file delete [file join $folder lin tt_temp_27.0_sample_1 post.log]}]

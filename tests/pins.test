@@ -63,8 +63,7 @@ test probe-4 {a missing layout fails} -body {
 # Probe the block as committed
 # The window of links is the strip left of the array, which holds the VBN,
 # VBC and VDD links and every core row's strap taps and nothing else.
-set copy [block_copy pins]
-set gds [draw_block $copy]
+set gds [block_layout]
 lassign [probe $gds rs_idac8 0,0,11.9,146.2] block_status block_lines
 
 test block-1 {every pin of the block touches its boundary} -body {

@@ -122,6 +122,11 @@ test ring-18 {a layout with no device is refused} -body {
     list [catch {::rsdac::ring::judge [ring] {}} message] $message
 } -result {1 {the layout holds no device}}
 
+# The devices' centre is (500, 500), and the ring's bottom side starts at y = 500
+test ring-19 {a ring whose box only reaches the devices' centre is no ring} -body {
+    verdict [list {0 500 1000 582} {0 1418 1000 1500} {0 500 82 1500} {918 500 1000 1500}] $middle
+} -result none
+
 test read-1 {a missing layout file is refused} -body {
     list [catch {::rsdac::ring::read_mag [fresh absent.mag]} message] \
         [string match "*missing or unreadable*" $message]
@@ -154,7 +159,7 @@ proc check_ring {gds cell {home {}}} {
     if {$home eq ""} {
         set home $::root
     }
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [kit_root]
     set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
     set failed [catch {exec magic -dnull -noconsole -rcfile $rc \
         [file join $home layout check_ring.tcl] $gds $cell <@ [open /dev/null] 2>@1} output]
@@ -165,7 +170,7 @@ proc check_ring {gds cell {home {}}} {
 # Draw one of the small test layouts
 proc small_layout {variant} {
     set gds [fresh ring_$variant.gds]
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [kit_root]
     exec magic -dnull -noconsole -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
         [file join $::cases ring_layout.tcl] $variant $gds <@ [open /dev/null] >@ [open /dev/null w] 2>@1
     return $gds
@@ -197,8 +202,7 @@ test magic-5 {a file that is no GDS fails} -body {
 } -result {1 1}
 
 test magic-6 {the block as committed passes} -body {
-    set copy [block_copy committed]
-    lassign [check_ring [draw_block $copy] rs_idac8 $copy] status lines
+    lassign [check_ring [block_layout] rs_idac8] status lines
     list $status [regexp {^guard ring closed: narrowest width 0\.410 um, smallest clearance 0\.725 um} $lines]
 } -result {0 1}
 
