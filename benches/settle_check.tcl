@@ -4,6 +4,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require rsdac
 
+# Allow the tail 25 % either side of C / g
+# The estimate holds each gate with its source and drain still, and the
+# recorded tails lie 3 % to 16 % above it. The bound leaves room for the
+# corners and samples not yet recorded, and a factor of 2 either way fails.
+set bound_pct 25.0
+
 # Read the run's folder
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh benches/settle_check.tcl RUN_FOLDER ?SETTINGS_FOLDER?"
@@ -124,8 +130,13 @@ foreach line [split $output \n] {
     }
 }
 foreach {name vector} $figures {
-    if {![dict exists $op $name] || ![string is double -strict [dict get $op $name]]} {
+    if {![dict exists $op $name]} {
         puts stderr "settle_check: the operating point printed no $name"
+        exit 1
+    }
+    set value [dict get $op $name]
+    if {![regexp $::rsdac::files::number $value] || abs(double($value)) > 1e300} {
+        puts stderr "settle_check: the operating point printed $name = '$value', not a finite number"
         exit 1
     }
 }
@@ -138,6 +149,11 @@ dict with op {}
 set conductance [expr {$diode_gm + $diode_gds + $feed_gds}]
 set gates [expr {$on * $on_cgg + $off * $off_cgg}]
 set capacitance [expr {$gates + 10 * $reference_cgg + $diode_cgg + $wiring}]
+if {$conductance <= 0 || $capacitance <= 0} {
+    puts stderr [format "settle_check: C = %.4g F and g = %.4g S give no time constant" \
+        $capacitance $conductance]
+    exit 1
+}
 set hand [expr {$capacitance / $conductance}]
 puts [format "settle_check: VBC %.4f V; diode gm %.3f uS, gds %.4f uS, feed gds %.4f uS" $vbc \
     [expr {$diode_gm * 1e6}] [expr {$diode_gds * 1e6}] [expr {$feed_gds * 1e6}]]
@@ -150,3 +166,15 @@ puts [format "settle_check: the 117-unit component moves %.1f fC of cascode gate
 puts [format "settle_check: C = %.3f pF, g = %.3f uS, C / g = %.3f us against the tail's %.3f us" \
     [expr {$capacitance * 1e12}] [expr {$conductance * 1e6}] [expr {$hand * 1e6}] \
     [expr {$tail * 1e6}]]
+
+# Hold the tail to the estimate
+set deviation [expr {($tail / $hand - 1) * 100}]
+set side [expr {$deviation < 0 ? "below" : "above"}]
+if {abs($deviation) > $bound_pct} {
+    puts stderr [format "settle_check: the tail's %.3f us lies %.2f %% %s the hand C / g of\
+        %.3f us, past the bound of %g %%" [expr {$tail * 1e6}] [expr {abs($deviation)}] $side \
+        [expr {$hand * 1e6}] $bound_pct]
+    exit 1
+}
+puts [format "settle_check: the tail lies %.2f %% %s the hand C / g, within %g %%" \
+    [expr {abs($deviation)}] $side $bound_pct]

@@ -11,6 +11,11 @@ package require rsdac
 set codes {64 128 192}
 set limit_pct 1.0
 
+# Tell a finite number from what ngspice printed
+proc finite {value} {
+    expr {[regexp $::rsdac::files::number $value] && abs(double($value)) <= 1e300}
+}
+
 # Read the run's folder
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh benches/trim_check.tcl RUN_FOLDER ?SETTINGS_FOLDER?"
@@ -18,6 +23,14 @@ if {[llength $argv] < 1 || [llength $argv] > 2} {
 }
 set folder [file normalize [lindex $argv 0]]
 set home [expr {[llength $argv] == 2 ? [file normalize [lindex $argv 1]] : ""}]
+if {![file isdirectory $folder]} {
+    puts stderr "trim_check: there is no folder $folder"
+    exit 1
+}
+if {![file isfile [file join $folder run.sp]]} {
+    puts stderr "trim_check: $folder holds no run.sp"
+    exit 1
+}
 if {[catch {
     set result [::rsdac::sclpf::judge_run $folder]
     set caps [::rsdac::sclpf::transfer_fixed [::rsdac::sclpf::capacitances \
@@ -97,6 +110,11 @@ for {set state 0} {$state < 14} {incr state} {
         puts stderr "trim_check: the check printed no state $state"
         exit 1
     }
+    if {![finite [dict get $found $state]]} {
+        puts stderr "trim_check: the check printed '[dict get $found $state]' for state $state,\
+            not a finite number"
+        exit 1
+    }
     set difference [expr {abs([dict get $found $state] / [lindex $plates $state] - 1)}]
     set worst [expr {max($worst, $difference)}]
 }
@@ -109,10 +127,14 @@ if {$worst > 1e-6} {
 # Compare the table's corners with the check's
 set nominal [::rsdac::sclpf::nominal $caps]
 set corners [::rsdac::sclpf::predicted $caps $numbers]
-set failed 0
+set failed {}
 foreach code $codes {
     if {![regexp -line "^check$code = (\\S+)\$" $output -> measured]} {
         puts stderr "trim_check: the check printed no corner for code $code"
+        exit 1
+    }
+    if {![finite $measured]} {
+        puts stderr "trim_check: the check printed '$measured' for code $code, not a finite number"
         exit 1
     }
     set table [lindex $corners $code]
@@ -121,11 +143,12 @@ foreach code $codes {
         %+.3f %% of the nominal %.4f kHz" $code [lindex $numbers $code] [expr {$table / 1000}] \
         [expr {$measured / 1000}] $difference [expr {$nominal / 1000}]]
     if {abs($difference) > $limit_pct} {
-        set failed 1
+        lappend failed [format "code %d at %+.3f %%" $code $difference]
     }
 }
-if {$failed} {
-    puts stderr "trim_check: a corner lies more than $limit_pct % of the nominal from the table's"
+if {[llength $failed]} {
+    puts stderr [format "trim_check: %s of the nominal corner from the table's, past the limit\
+        of %g %%" [join $failed {, }] $limit_pct]
     exit 1
 }
 puts [format "trim_check: the run's own figures: superposition %.4f %%, step %.4f %%" \

@@ -1,4 +1,4 @@
-# rs_idac8 Verilog-A model against its levels and the transistor level
+# rs_idac8_coded model against its levels and the transistor level
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root

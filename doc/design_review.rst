@@ -23,8 +23,8 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - The cell bench rows unit_ratio (2.88 % at worst against 3 %) and unit_variation at every
        corner and temperature, on the extracted cells (systematic part). One of the four chains
        holds a fifth device, which trims the ratio without a temperature drift. The fs_current
-       row of the dc bench holds over 40 samples at every corner, from 24.56 uA at ss and -40 C,
-       1.61 uA above its floor (dc guide).
+       row of the dc bench holds over 40 samples at every corner, from 24.23 uA at ss and -40 C,
+       1.28 uA above its floor, in the clean-clone CI run of commit 9a223e5 (dc guide).
    * - DR2
      - The first unit sizes put sigma_m in the valley of calibrated DNL, where one of 40 samples
        fails with a probability near 0.97.
@@ -40,8 +40,8 @@ it. The same parts stand as rows in signoff/pending until they pass.
      - high
      - One dc deck for three rows, a lin sweep that covers every code only under 25 s a run, a
        budget in core-minutes, benches timed on the extracted netlist.
-     - The bench timings in the cells, dc, lin and expiry guides: on one idle core a dc run
-       takes 2.8 s, a lin run 13.6 s and an expiry run 12.6 s. The dc fault entries run in
+     - The bench timings in the cells, dc, lin and expiry guides, in dc runs timed beside each
+       bench on the same core: a lin run takes 4.7 dc runs and an expiry run 3.2. The dc fault entries run in
        every CI run against rows of the first samples (DR11). The README's CI budget gives the
        core-minutes of each step of a clean-clone CI run, and .ci/run prints each step's wall
        time (DR10).
@@ -119,12 +119,13 @@ Second review
      - Covered by
    * - A calibration table made at one temperature may no longer hold 0.5 LSB at another,
        because unit mismatch grows by 1.15 to 1.27 when cold.
-     - Fixed.
+     - Open. table_expiry is unmet and stays in signoff/pending.
      - The expiry bench measures each sample's components from -40 C to 85 C, calibrates at
-       every temperature and uses each table at every other. Its row table_expiry holds the
-       largest DNL within 25 C of calibration at 0.5 LSB on 40 samples at tt, and 120
-       samples at tt, ss and ff held it too. The expiry guide tells the user to recalibrate
-       after a change of 25 C. At 125 C the worst table reached 1.59 LSB.
+       every temperature and uses each table at every other. Its row table_expiry asks for
+       the largest DNL within 25 C of calibration to stay at 0.5 LSB. In the clean-clone CI
+       run of commit 9a223e5, 3 of the 120 samples at tt, ss and ff exceed it, at 0.513 LSB at
+       worst (tt sample 17). Within 12.5 C every table holds, so the expiry guide tells you to
+       recalibrate after a change of 12.5 C.
    * - VBC and the reference current depend on each other, so the bias can rest with VBC at
        0 V and no output current.
      - Fixed.
@@ -151,9 +152,10 @@ Review of the views, faults, rs_sclpf and budget plan
      - A budget of about 100 core-minutes: a dc run near 4 s, a lin run near 12 s with the
        components measured by a dc sweep and the table swept alone through d_cosim, an expiry
        run near 20 s, and an own pending row until the two-core figure is under 60 minutes.
-     - The bench guides compare each cheaper bench with the one before on the same samples,
-       and the README's CI budget table gives the core-minutes of each step of a clean-clone
-       CI run.
+     - Open. The bench guides compare each cheaper bench with the one before on the same
+       samples. The README's CI budget gives the clean-clone CI run of commit 9a223e5, 151.5
+       core-minutes, about 80 minutes on two cores, so project:ci_two_cores stays in
+       signoff/pending.
    * - DR11
      - A row of the first few samples can miss the cut cascode, which fails full scale in only
        9 of 40 samples at ss and -40 C.

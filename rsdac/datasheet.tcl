@@ -737,7 +737,7 @@ proc ::rsdac::datasheet::text {sources} {
             times IOUT from the clock edge until it stays within a band of its final level." "" \
             {*}[row_table $settle_rows source] "" $run_line ""
     } else {
-        lappend lines "Settling is not measured yet: the sign-off run has no settling rows.\
+        lappend lines "The sign-off run named here has no settling rows, so this datasheet gives no settling time.\
             The lin bench holds each code for [format %g [expr {$::rsdac::lin::hold * 1e6}]] us\
             before it samples it." ""
     }

@@ -1,7 +1,10 @@
 # Verilog-A model of one calibrated sample
 
 namespace eval ::rsdac::veriloga {
-    # Set the codes of the model
+    # Name the module and set its codes
+    # The module takes the code's 8 inputs in place of the block's 19 pins,
+    # so it must not carry the block's cell name.
+    variable module rs_idac8_coded
     variable bits 8
 
     # Set the output sweep, in V
@@ -184,6 +187,7 @@ proc ::rsdac::veriloga::parameters {text} {
 # level_0 to level_255, chosen by a case statement, and the output
 # characteristic one parameter a sweep point. source names the run.
 proc ::rsdac::veriloga::model_text {run shape source} {
+    variable module
     variable bits
     variable sweep_step
     variable sweep_points
@@ -199,7 +203,7 @@ proc ::rsdac::veriloga::model_text {run shape source} {
     # Name the generator and the run
     set conditions [expr {[dict get $run conditions] eq "" ? "conditions not recorded, no run.sp"
         : [dict get $run conditions]}]
-    set lines [list "// rs_idac8 model of one calibrated sample" \
+    set lines [list "// $module, rs_idac8 with the code table of one calibrated sample" \
         "// Written by rsdac veriloga from the lin run $source" \
         "// ($conditions)" \
         "// with table MD5 [dict get $run digest], and an output sweep of the same" \
@@ -209,8 +213,11 @@ proc ::rsdac::veriloga::model_text {run shape source} {
         "// prediction at $level_voltage V from its measured components and table, and every level" \
         "// follows full scale's output characteristic, so the output conductance" \
         "// scales with the code. The inputs switch at half of VDD and draw nothing." \
+        "//" \
+        "// The ports are the code's, not the block's VDD VSS IREF IOUT SEL\[14:0\]," \
+        "// so a netlister must not bind this module to the rs_idac8 cell." \
         "" "`include \"disciplines.vams\"" "" \
-        "module rs_idac8(VDD, VSS, IOUT, [join $ports {, }]);" \
+        "module $module\(VDD, VSS, IOUT, [join $ports {, }]);" \
         "    inout VDD, VSS, IOUT;" "    input [join $ports {, }];" \
         "    electrical VDD, VSS, IOUT, [join $ports {, }];" ""]
 
@@ -264,8 +271,9 @@ proc ::rsdac::veriloga::model_text {run shape source} {
 
 # Read a model's levels and output characteristic
 # Gives the two lists in order, and refuses a model with a parameter
-# missing.
+# missing or with a module name other than its own.
 proc ::rsdac::veriloga::read_model {path} {
+    variable module
     variable bits
     variable sweep_points
     if {![file isfile $path] || ![file readable $path]} {
@@ -274,6 +282,16 @@ proc ::rsdac::veriloga::read_model {path} {
     set fh [open $path r]
     set text [read $fh]
     close $fh
+
+    # Hold the module to its own name
+    if {![regexp -line {^module (\w+)\s*\(} $text -> name]} {
+        ::rsdac::refuse "model $path declares no module"
+    }
+    if {$name ne $module} {
+        ::rsdac::refuse "model $path declares module $name, not $module"
+    }
+
+    # Read the levels and the shape
     set parameters [parameters $text]
     set result {}
     foreach {kind count} [list level [expr {1 << $bits}] shape $sweep_points] {
@@ -322,18 +340,19 @@ proc ::rsdac::veriloga::point_name {point} {
 # and the output at the point's voltage. Gives a dict of each point's name
 # and current sunk.
 proc ::rsdac::veriloga::run_model {osdi points folder {high 1.2}} {
+    variable module
     variable bits
     file mkdir $folder
     set ports {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend ports d$bit
     }
-    set text "* rs_idac8 model at the check's points\n.control\npre_osdi [file normalize $osdi]\n.endc\n"
+    set text "* $module at the check's points\n.control\npre_osdi [file normalize $osdi]\n.endc\n"
     append text "Vdd vdd 0 1.2\nVout iout 0 0.6\n"
     foreach port $ports {
         append text "V$port $port 0 0\n"
     }
-    append text "Ndut vdd 0 iout [join $ports] sample\n.model sample rs_idac8\n"
+    append text "Ndut vdd 0 iout [join $ports] sample\n.model sample $module\n"
     append text ".control\nset numdgt=12\n"
     foreach point $points {
         lassign $point code voltage

@@ -78,7 +78,7 @@ test worst-3 {an empty list has no worst} -body {
 # Run the antenna check under Magic on a GDS file
 # Gives the exit code and the check's own lines.
 proc check_antenna {gds cell} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [kit_root]
     set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
     set failed [catch {exec magic -dnull -noconsole -rcfile $rc \
         [file join $::root layout check_antenna.tcl] $gds $cell <@ [open /dev/null] 2>@1} output]
@@ -89,7 +89,7 @@ proc check_antenna {gds cell} {
 # Draw one of the small test layouts
 proc small_layout {variant length} {
     set gds [fresh antenna_${variant}_$length.gds]
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [kit_root]
     exec magic -dnull -noconsole -rcfile [file join $pdk sky130A libs.tech magic sky130A.magicrc] \
         [file join $::cases antenna_layout.tcl] $variant $length $gds \
         <@ [open /dev/null] >@ [open /dev/null w] 2>@1

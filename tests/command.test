@@ -97,4 +97,20 @@ test unknown-2 {an option without its value is still refused} -body {
     list $code [string match "*option '-grouping' has no value*" $output]
 } -result {1 1}
 
+test kit-1 {the tests refuse to run without PDK_ROOT} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set result [list [catch kit_root message] $message]
+    set ::env(PDK_ROOT) $saved
+    set result
+} -result {1 {tests need PDK_ROOT set to the folder that holds sky130A}}
+
+test kit-2 {the tests refuse a PDK_ROOT without sky130A} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $::scratch nokit]
+    set result [list [catch kit_root message] [string match "tests need sky130A under PDK_ROOT*nokit" $message]]
+    set ::env(PDK_ROOT) $saved
+    set result
+} -result {1 1}
+
 cleanupTests

@@ -122,6 +122,27 @@ test place-7 {the block's placement equals the committed case in every slot} -bo
     list $code [llength $found] [lrange $differ 0 4]
 } -result {0 288 {}}
 
+# The ring of tied-off cells around a 3 x 2 core takes columns 0 and 4 and
+# the rows below and above the core
+test place-ring {the ring of a 3 x 2 core lies around the core} -body {
+    ::rsdac::place::ring 3 2
+} -result {{0 0} {1 0} {2 0} {3 0} {4 0} {0 1} {4 1} {0 2} {4 2} {0 3} {1 3} {2 3} {3 3} {4 3}}
+
+# A reference is listed at the left one of its two slots. The 24 x 12 core
+# and its ring fill 26 x 14 slots.
+test place-8 {every cell of the block's array takes slots of its own} -body {
+    set slots {}
+    foreach instance [::rsdac::place::instances [::rsdac::params::block]] {
+        lassign $instance name cell column row
+        lappend slots [list $column $row]
+        if {$cell eq "rs_ref"} {
+            lappend slots [list [expr {$column + 1}] $row]
+        }
+    }
+    set rows [lsort -integer -unique [lmap slot $slots {lindex $slot 1}]]
+    list [llength $slots] [llength [lsort -unique $slots]] [lindex $rows 0] [lindex $rows end]
+} -result {364 364 0 13}
+
 test tally-1 {a new tally holds each row and column of the core once} -body {
     ::rsdac::place::tally_new 3 2
 } -result {cells 0 square 0.0 row {0 0 1 0} column {0 0 1 0 2 0}}

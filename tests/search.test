@@ -269,6 +269,19 @@ test criterion-8 {each code's candidates lie on both sides, the nearest first} -
     lmap number [lindex $lists 0] {format %.4g [lindex $sums $number]}
 } -result {3 1.9 4.2 5.3}
 
+# Twelve binary weights give every code of 12 bits exactly, so code k takes
+# assembly k at the largest width the search allows.
+test criterion-9 {the dnl search takes N0 of exactly 12 and refuses 13} -body {
+    set weights [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11} {expr {double(1 << $bit)}}]
+    set table [::rsdac::search::dnl_assign $weights 12 1 0.95]
+    set codes {}
+    for {set code 0} {$code < 4096} {incr code} {
+        lappend codes $code
+    }
+    list [expr {$table eq $codes}] \
+        [catch {::rsdac::search::dnl_assign $weights 13 1 0.95} message] $message
+} -result {1 1 {the search runs for N0 up to 12, not 13}}
+
 # Check each refused component file
 foreach {name file} {
     short     components_short.txt

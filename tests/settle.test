@@ -199,6 +199,16 @@ test settle-tail-3 {a step that the bench does not make is refused} -body {
         message] [string match "*steps no code 255 to 127*" $message]
 } -result {1 1}
 
+# The step from 127 to 128 holds for 6 us, so a time of 7 us after its edge
+# lies in the hold of the step back to 127.
+test settle-tail-4 {a second time past the next step's edge is refused} -body {
+    lassign [settle_folder tail_past] folder finals lsb
+    write_wave $folder $finals $lsb
+    set path [file join $folder settle_wave.txt]
+    list [catch {::rsdac::settle::tail [::rsdac::lin::read_wave $path] $path 127 128 1e-6 7e-6} \
+        message] [string match "*the times must rise inside the hold after the edge*" $message]
+} -result {1 1}
+
 test settle-never-1 {a level that drifts 0.0201 LSB in its last quarter is refused} -body {
     set hold $::rsdac::settle::hold
     set shape [list 0 1.0 1e-7 0.0201 [expr {0.75 * $hold}] 0.0201]
@@ -394,6 +404,111 @@ test settle-check-4 {the cross-check refuses a run without its waveform} -body {
     close $fh
     lassign [check_run $folder] code output
     list $code [string match "*settle_wave.txt is missing*" $output]
+} -result {1 1}
+
+# Write a stand-in for ngspice that prints the given lines
+# The cross-check finds ngspice on PATH, so a stand-in ahead of it answers
+# with fixed figures and needs no kit.
+proc stand_in {name lines} {
+    set bin [fresh $name]
+    file mkdir $bin
+    set path [file join $bin ngspice]
+    set fh [open $path w]
+    puts $fh "#!/bin/sh\ncat <<'END'\n[join $lines \n]\nEND"
+    close $fh
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+# Run the cross-check with the stand-in first on PATH
+proc check_stood_in {bin args} {
+    set path "$bin:$::env(PATH)"
+    set failed [catch {exec env PATH=$path tclsh $::check {*}$args 2>@1} output options]
+    list [expr {$failed ? [lindex [dict get $options -errorcode] 2] : 0}] $output
+}
+
+# Write a finished run whose tail decays with 400 ns
+# Gives the folder, a settings folder and the tail that the check fits.
+proc settle_check_folder {name} {
+    set shape {}
+    for {set k 1} {$k < 600} {incr k} {
+        set time [expr {$k * 1e-8}]
+        lappend shape $time [expr {20.0 * exp(-$time / 4e-7)}]
+    }
+    lassign [settle_folder $name] folder finals lsb
+    write_wave $folder $finals $lsb [dict create 4 $shape]
+    set fh [open [file join $folder run.sp] w]
+    puts $fh "* settle\n.param MC_MM_SWITCH=1\n.include cells.spice\nVdd vdd 0 {vdd}"
+    puts $fh ".control\nshell settle-calibrate\n.endc"
+    close $fh
+    set fh [open [file join $folder cells.spice] w]
+    puts $fh "Cw1 IOUT vbc 1.714e-13\nCw2 IREF vbc 1e-13\nCw3 IOUT IREF 5e-14"
+    close $fh
+    set settings [fresh ${name}_settings]
+    file mkdir $settings
+    close [open [file join $settings .spiceinit] w]
+    set path [file join $folder settle_wave.txt]
+    lassign [::rsdac::settle::tail [::rsdac::lin::read_wave $path] $path 127 128 1e-6 2e-6] \
+        early late tail
+    return [list $folder $settings $tail]
+}
+
+# Give operating point figures whose C / g is hand seconds
+# Every cascode gate takes the same capacitance, so the units that code 128
+# turns on do not matter. The wiring is the 271.4 fF of settle_check_folder.
+proc op_lines {hand} {
+    set conductance [expr {5.759e-6 + 0.049e-6 + 0.005e-6}]
+    set fixed [expr {10 * 2.83e-15 + 1.8e-15 + 2.714e-13}]
+    set unit [expr {($hand * $conductance - $fixed) / 255}]
+    list "diode_gm = 5.759e-06" "diode_gds = 4.9e-08" "diode_cgg = 1.8e-15" \
+        "feed_gds = 5e-09" "on_cgg = [format %.12g $unit]" "on_qg = 4.229e-15" \
+        "off_cgg = [format %.12g $unit]" "off_qg = 5.608e-15" "reference_cgg = 2.83e-15" \
+        "vbc = 0.6312"
+}
+
+# Put the tail just inside and just past 25 % of C / g, either side, and a
+# factor of 2 either side
+foreach {name ratio} {
+    above-inside 1.249 above-past 1.251 below-inside 0.751 below-past 0.749
+    above-double 2.0 below-half 0.5
+} {
+    test settle-check-bound-$name "a tail $ratio times the hand C / g" -body {
+        lassign [settle_check_folder bound_$name] folder settings tail
+        set hand [expr {$tail / $ratio}]
+        set bin [stand_in bound_${name}_bin [op_lines $hand]]
+        lassign [check_stood_in $bin $folder $settings] code output
+        set percent [format %.2f [expr {abs($ratio - 1) * 100}]]
+        set side [expr {$ratio > 1 ? "above" : "below"}]
+        if {abs($ratio - 1) <= 0.25} {
+            set pattern "*the tail lies $percent % $side the hand C / g, within 25 %*"
+        } else {
+            set pattern [format "*the tail's %.3f us lies %s %% %s the hand C / g of %.3f us,\
+                past the bound of 25 %%*" [expr {$tail * 1e6}] $percent $side [expr {$hand * 1e6}]]
+        }
+        list $code [string match $pattern $output]
+    } -result [list [expr {abs($ratio - 1) <= 0.25 ? 0 : 1}] 1]
+}
+
+test settle-check-5 {the cross-check refuses an operating point short of a figure} -body {
+    lassign [settle_check_folder check_short] folder settings tail
+    set bin [stand_in check_short_bin [lrange [op_lines $tail] 0 end-1]]
+    lassign [check_stood_in $bin $folder $settings] code output
+    list $code [string match "*the operating point printed no vbc*" $output]
+} -result {1 1}
+
+test settle-check-6 {the cross-check refuses a garbled figure} -body {
+    lassign [settle_check_folder check_garbled] folder settings tail
+    set bin [stand_in check_garbled_bin [lreplace [op_lines $tail] 0 0 "diode_gm = nan"]]
+    lassign [check_stood_in $bin $folder $settings] code output
+    list $code [string match "*printed diode_gm = 'nan', not a finite number*" $output]
+} -result {1 1}
+
+test settle-check-7 {the cross-check refuses a VBC without conductance} -body {
+    lassign [settle_check_folder check_open] folder settings tail
+    set lines [lreplace [op_lines $tail] 0 1 "diode_gm = 0" "diode_gds = 0"]
+    set bin [stand_in check_open_bin [lreplace $lines 3 3 "feed_gds = 0"]]
+    lassign [check_stood_in $bin $folder $settings] code output
+    list $code [string match "*give no time constant*" $output]
 } -result {1 1}
 
 cleanupTests

@@ -67,6 +67,15 @@ test fit-7 {the smallest and largest sizes are found in either order} -body {
         [dict get $backward smallest_area_um2] [dict get $backward largest_area_um2]
 } -result {0.21 3.36 0.21 3.36}
 
+# Hand fit of three points at x = 1, 2 and 3 with y = 1, 3 and 2. The line has
+# slope 0.5 and intercept 1, and its residuals of -0.5, 1 and -0.5 give a
+# variance of 1.5 on one degree of freedom. With a mean x of 2 and squared
+# deviations of x summing to 2, the slope error is sqrt(1.5 / 2) = 0.866025
+# and the intercept error sqrt(1.5 (1 / 3 + 2^2 / 2)) = sqrt(3.5) = 1.870829.
+test regress-three {the errors of a line through three points against the hand fit} -body {
+    lmap value [::rsdac::size::regress {1 2 3} {1 3 2}] {format %.6f $value}
+} -result {0.500000 1.000000 0.866025 1.870829}
+
 test choose-1 {a width just past the kit minimum is refused} -body {
     set fit [::rsdac::size::fit [::rsdac::size::read [pelgrom_data narrow.dat [ideal_rows 27 0.005 $sizes]]] 27]
     list [catch {::rsdac::size::choose $fit 0.15 0.41 2.0} message] \
@@ -232,6 +241,18 @@ test mim-fit-6 {a spread that grows with the side is refused} -body {
         [string match "*does not fall with the plate's side*" $message]
 } -result {1 1}
 
+# Hand fit of three sides, 2, 5 and 10 um at 0.4, 0.2 and 0.1 %. Weighted by
+# the square of the spread, 1 / sigma gives a slope of 77/85, an intercept of
+# 56/85 and a residual of 1/425 on one degree of freedom, so d = 8/11 =
+# 0.72727 um. The intercept's variance of 264/7225, the slope's of 21/7225
+# and their covariance of -62/7225 give d a variance of (104/2057) / (77/85)^2
+# and an error of 0.24821 um. With t = 12.706 the edge lies from -2.42654 um
+# to 3.88109 um.
+test mim-fit-7 {the edge's bounds of three sides against the hand fit} -body {
+    set fit [mim_fit mim_three.dat {{2 0.4} {5 0.2} {10 0.1}}]
+    lmap name {edge_um edge_low_um edge_high_um} {format %.5f [dict get $fit $name]}
+} -result {0.72727 -2.42654 3.88109}
+
 test mim-read-1 {a garbled MIM line is refused} -body {
     set path [scratch_file mim_garbled.dat "27 1 1 2000 2.645 0.41 1\n27 4 4 2000 34.4 0.11% 2\n"]
     list [catch {::rsdac::size::read_mim $path} message] \
@@ -318,7 +339,7 @@ test mim-committed {the committed MIM fit meets the hand value at 4 um within 5 
 } -result {1 1.0 1}
 
 test mim-rule {the smallest MIM side is the kit's capm.1 rule} -body {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [kit_root]
     set fh [open [file join $pdk sky130A libs.tech klayout drc sky130A.lydrc] r]
     set text [read $fh]
     close $fh

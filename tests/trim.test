@@ -469,4 +469,178 @@ test trim-figures-no-folder {trim-figures without a folder is refused} -body {
     list $code [string match "*name the run's folder*" $output]
 } -result {1 1}
 
+# Cross-check a finished run with a stand-in for ngspice
+set trim_check [file join $root benches trim_check.tcl]
+
+# Write a stand-in for ngspice that prints the given lines
+# The cross-check finds ngspice on PATH, so a stand-in ahead of it answers
+# with fixed figures and needs no kit.
+proc trim_stand_in {name lines} {
+    set bin [fresh $name]
+    file mkdir $bin
+    set path [file join $bin ngspice]
+    put $bin ngspice "#!/bin/sh\ncat <<'END'\n[join $lines \n]\nEND\n"
+    file attributes $path -permissions 0755
+    return $bin
+}
+
+# Run the cross-check, the stand-in first on PATH
+proc trim_check_run {bin args} {
+    set path "$bin:$::env(PATH)"
+    set failed [catch {exec env PATH=$path tclsh $::trim_check {*}$args 2>@1} output options]
+    list [expr {$failed ? [lindex [dict get $options -errorcode] 2] : 0}] $output
+}
+
+# Write a finished run and a settings folder for the cross-check
+proc trim_check_folder {name} {
+    lassign [calibrated_run $name] folder codes numbers caps
+    finish_run $folder $codes $numbers $caps
+    put $folder run.sp "* trim\n.include cells.spice\nVdd vdd 0 {vdd}\nVin vin 0 dc 0.2\n.control\n.endc\n"
+    set settings [fresh ${name}_settings]
+    file mkdir $settings
+    put $settings .spiceinit ""
+    return [list $folder $settings]
+}
+
+# Give what ngspice prints for a run's states and corners
+# shifts maps a code to the shift of its corner from the table's, in percent
+# of the nominal corner.
+proc trim_check_lines {folder {shifts {}}} {
+    set plates [::rsdac::sclpf::read_states [file join $folder trim_states.txt]]
+    set caps [::rsdac::sclpf::transfer_fixed [::rsdac::sclpf::capacitances $plates] \
+        [::rsdac::sclpf::fixed_corner [file join $folder trim_fixed.txt]]]
+    lassign [::rsdac::sclpf::read_table [file join $folder trim_table.txt]] numbers
+    set nominal [::rsdac::sclpf::nominal $caps]
+    set corners [::rsdac::sclpf::predicted $caps $numbers]
+    set lines [list "Index   plate_ff" "--------------------"]
+    set state 0
+    foreach plate $plates {
+        lappend lines "$state\t[format %.12g $plate]"
+        incr state
+    }
+    foreach code {64 128 192} {
+        set shift [expr {[dict exists $shifts $code] ? [dict get $shifts $code] : 0.0}]
+        set corner [expr {[lindex $corners $code] + $shift / 100 * $nominal}]
+        lappend lines "check$code = [format %.12g $corner]"
+    }
+    return $lines
+}
+
+# Check a run against a stand-in that prints the given lines
+proc trim_checked {name {change {}} {lines {}}} {
+    lassign [trim_check_folder $name] folder settings
+    if {$lines eq ""} {
+        set lines [trim_check_lines $folder]
+    }
+    apply [list {folder} $change] $folder
+    set bin [trim_stand_in ${name}_bin $lines]
+    trim_check_run $bin $folder $settings
+}
+
+test trim-check-clean {a transient that meets the table passes} -body {
+    lassign [trim_checked check_clean] code output
+    list $code [regexp -all {\+0\.000 % of the nominal} $output] \
+        [string match "*the run's own figures*" $output]
+} -result {0 3 1}
+
+# Move one corner just inside and just past 1 % of the nominal, either way
+foreach {name corner percent} {
+    inside-high 64 0.99 past-high 64 1.01 inside-low 192 -0.99 past-low 192 -1.01
+} {
+    test trim-check-$name "code $corner's transient $percent % of the nominal from the table" -body {
+        lassign [trim_check_folder check_$name] folder settings
+        set bin [trim_stand_in check_${name}_bin \
+            [trim_check_lines $folder [dict create $corner $percent]]]
+        lassign [trim_check_run $bin $folder $settings] code output
+        set shown [format %+.3f $percent]
+        if {abs($percent) <= 1.0} {
+            set pattern "*code $corner, assembly *$shown % of the nominal*"
+        } else {
+            set pattern "*code $corner at $shown % of the nominal corner from the table's, past\
+                the limit of 1 %*"
+        }
+        list $code [string match $pattern $output]
+    } -result [list [expr {abs($percent) <= 1.0 ? 0 : 1}] 1]
+}
+
+test trim-check-usage {the cross-check wants a run folder} -body {
+    lassign [trim_check_run [fresh check_usage_bin]] code output
+    list $code [string match "usage:*" $output]
+} -result {1 1}
+
+test trim-check-no-folder {a missing folder is refused} -body {
+    lassign [trim_check_run [fresh check_no_folder_bin] [fresh check_no_folder]] code output
+    list $code [string match "*there is no folder*check_no_folder*" $output]
+} -result {1 1}
+
+test trim-check-no-deck {a folder without run.sp is refused} -body {
+    lassign [trim_checked check_no_deck {file delete [file join $folder run.sp]}] code output
+    list $code [string match "*holds no run.sp*" $output]
+} -result {1 1}
+
+test trim-check-other-bench {a deck of another bench is refused} -body {
+    lassign [trim_checked check_other_bench {put $folder run.sp "* other\nVin vin 0 0.2\n"}] \
+        code output
+    list $code [string match "*holds no trim bench*" $output]
+} -result {1 1}
+
+test trim-check-no-vin {a deck without its Vin line is refused} -body {
+    lassign [trim_checked check_no_vin {
+        put $folder run.sp "* trim\nVdd vdd 0 {vdd}\nVstate state 0 0\n.control\n.endc\n"
+    }] code output
+    list $code [string match "*the bench has no Vin line*" $output]
+} -result {1 1}
+
+test trim-check-garbled-run {a run with a garbled read is refused} -body {
+    lassign [trim_checked check_garbled_run {
+        set fh [open [file join $folder trim_reads.txt] r]
+        set text [read $fh]
+        close $fh
+        put $folder trim_reads.txt [string map {0.3 0.3x} $text]
+    }] code output
+    list $code [string match "*is not a finite number*" $output]
+} -result {1 1}
+
+test trim-check-no-corner {a transient that prints no corner for a code is refused} -body {
+    lassign [trim_check_folder check_no_corner] folder settings
+    set bin [trim_stand_in check_no_corner_bin [lrange [trim_check_lines $folder] 0 end-1]]
+    lassign [trim_check_run $bin $folder $settings] code output
+    list $code [string match "*the check printed no corner for code 192*" $output]
+} -result {1 1}
+
+foreach {name value} {garbled 1.92x4 nan nan} {
+    test trim-check-corner-$name "a corner printed as $value is refused" -body {
+        lassign [trim_check_folder check_corner_$name] folder settings
+        set bin [trim_stand_in check_corner_${name}_bin \
+            [lreplace [trim_check_lines $folder] end-1 end-1 "check128 = $value"]]
+        lassign [trim_check_run $bin $folder $settings] code output
+        list $code [string match "*printed '$value' for code 128, not a finite number*" $output]
+    } -result {1 1}
+}
+
+test trim-check-no-state {a transient that prints no state 13 is refused} -body {
+    lassign [trim_check_folder check_no_state] folder settings
+    set bin [trim_stand_in check_no_state_bin [lreplace [trim_check_lines $folder] 15 15]]
+    lassign [trim_check_run $bin $folder $settings] code output
+    list $code [string match "*the check printed no state 13*" $output]
+} -result {1 1}
+
+test trim-check-garbled-state {a state printed as a word is refused} -body {
+    lassign [trim_check_folder check_garbled_state] folder settings
+    set bin [trim_stand_in check_garbled_state_bin \
+        [lreplace [trim_check_lines $folder] 7 7 "5\tgarbled"]]
+    lassign [trim_check_run $bin $folder $settings] code output
+    list $code [string match "*printed 'garbled' for state 5, not a finite number*" $output]
+} -result {1 1}
+
+test trim-check-other-sample {states 1e-5 away from the run's are refused} -body {
+    lassign [trim_check_folder check_other_sample] folder settings
+    set lines [trim_check_lines $folder]
+    lassign [lindex $lines 5] state plate
+    lset lines 5 "$state\t[format %.12g [expr {$plate * (1 + 1e-5)}]]"
+    lassign [trim_check_run [trim_stand_in check_other_sample_bin $lines] $folder $settings] \
+        code output
+    list $code [string match "*drew another sample*" $output]
+} -result {1 1}
+
 cleanupTests

@@ -264,4 +264,46 @@ test veriloga-15 {the check script refuses a missing compiled model} -body {
     list $failed [string match "*no compiled model *none.osdi*" $output]
 } -result {1 1}
 
+test veriloga-16 {the written and the committed model take a module name of their own} -body {
+    set folder [calibrated_folder own_name]
+    set written [slurp [lindex [write_model $folder own_name] 2]]
+    set committed [file join $root models rs_idac8_coded.va]
+    set declaration {module rs_idac8_coded(VDD, VSS, IOUT, D7, D6, D5, D4, D3, D2, D1, D0);}
+    list [llength [lsearch -all -exact [split $written \n] $declaration]] \
+        [llength [regexp -all -inline -line {^module } $written]] \
+        [string match "*must not bind this module to the rs_idac8 cell*" $written] \
+        [llength [dict get [::rsdac::veriloga::read_model $committed] level]] \
+        [llength [lsearch -all -exact [split [slurp $committed] \n] $declaration]] \
+        [file exists [file join $root models rs_idac8.va]]
+} -result {1 1 1 256 1 0}
+
+test veriloga-17 {a model that declares the block's cell name or no module is refused} -body {
+    set folder [calibrated_folder block_name]
+    set out [lindex [write_model $folder block_name] 2]
+    set text [slurp $out]
+    set clash [scratch_file block_name.va [regsub -line {^module rs_idac8_coded\(} $text {module rs_idac8(}]]
+    set bare [scratch_file no_module.va [regsub -line {^module .*$} $text ""]]
+    set failed [catch {exec tclsh [file join $root benches veriloga_check.tcl] -model $clash \
+        -osdi [fresh unused.osdi] 2>@1} output]
+    list [lindex [refusal {::rsdac::veriloga::read_model $clash}] 1] \
+        [lindex [refusal {::rsdac::veriloga::read_model $bare}] 1] \
+        $failed [string match "*declares module rs_idac8, not rs_idac8_coded*" $output]
+} -match glob -result {{model *block_name.va declares module rs_idac8, not rs_idac8_coded} {model *no_module.va declares no module} 1 1}
+
+# Inputs at 0.55 V lie below half of the 1.2 V supply and inputs at 0.65 V
+# above it, so code 255 sinks code 0's level at the one and its own at the
+# other.
+test veriloga-18 {the code's inputs switch at half of VDD} -body {
+    set folder [calibrated_folder threshold]
+    set out [lindex [write_model $folder threshold] 2]
+    set osdi [fresh threshold.osdi]
+    exec openvaf $out -o $osdi 2>@1
+    set levels [dict get [::rsdac::veriloga::read_model $out] level]
+    set name [::rsdac::veriloga::point_name {255 0.6}]
+    lmap high {0.55 0.65} code {0 255} {
+        set currents [::rsdac::veriloga::run_model $osdi {{255 0.6}} [fresh threshold_$code] $high]
+        expr {abs([dict get $currents $name] - [lindex $levels $code]) < 1e-9 * [lindex $levels $code]}
+    }
+} -result {1 1}
+
 cleanupTests

@@ -99,6 +99,13 @@ test symbol-8 {a file that is no xschem symbol, a missing file and one without p
         [lindex [check_symbol $empty] 1]
 } -match glob -result {{symbol *plain.sym does not begin as an xschem file} {RSDAC REFUSED} {symbol *empty.sym has no pin}}
 
+# IREF is the third pin of the committed symbol
+test symbol-9 {a pin line without a name is named by its place among the pins} -body {
+    set line [pin_line IREF]
+    set path [symbol_variant unnamed [dict create $line [string map {{name=IREF } {}} $line]]]
+    refusal {::rsdac::views::symbol_pins $path}
+} -match glob -result {{RSDAC REFUSED} {symbol *unnamed.sym line *: pin 3 has no name}}
+
 test subckt-1 {the .subckt line is read across continuation lines up to its parameters} -body {
     set path [scratch_file cont.spice "* cell\n.subckt cell A B\n+ C D w=1\nX1 A B C D other\n.ends\n"]
     ::rsdac::views::subckt_pins $path cell

@@ -9,7 +9,7 @@ K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 block=rs_idac8
-description="8-bit current-sink DAC of 255 units of 100 nA in 15 UN components; SEL[k] turns component k on, and full scale is 25.5 uA into IOUT from a 1 uA IREF"
+description="8-bit current-sink DAC of 255 units of 100 nA in 15 UN components; SEL[k] turns component k on, and nominal full scale is 25.5 uA into IOUT from a 1 uA IREF"
 }
 V {}
 S {}

@@ -18,9 +18,11 @@ for {set sample 1} {$sample <= 3} {incr sample} {
     set name tt_temp_27.0_sample_$sample
     puts "mc200_runs: writing sample $sample"
 
-    # Write phase 1 from a committed sample and calibrate as the bench does
+    # Write the clock and phase 1, and calibrate as the bench does
+    # Phase 1 takes its components from a committed sample.
     set run [file join $folder lin $name]
     file mkdir $run
+    ::rsdac::lin::start_files $run
     set components [::rsdac::files::components tests/cases/calibration_un8_seed$sample.txt]
     set currents [dict get $components values]
     set lines [list "0 [format %.12g $off]"]

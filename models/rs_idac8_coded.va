@@ -1,4 +1,4 @@
-// rs_idac8 model of one calibrated sample
+// rs_idac8_coded, rs_idac8 with the code table of one calibrated sample
 // Written by rsdac veriloga from the lin run build/signoff/rs_idac8.sim.lin/spec/lin/tt_temp_27.0_sample_1
 // (tt, 1.2 V, 27 C, seed 1)
 // with table MD5 fd10233d04c8e03b17af81d4625ee042, and an output sweep of the same
@@ -8,10 +8,13 @@
 // prediction at 0.6 V from its measured components and table, and every level
 // follows full scale's output characteristic, so the output conductance
 // scales with the code. The inputs switch at half of VDD and draw nothing.
+//
+// The ports are the code's, not the block's VDD VSS IREF IOUT SEL[14:0],
+// so a netlister must not bind this module to the rs_idac8 cell.
 
 `include "disciplines.vams"
 
-module rs_idac8(VDD, VSS, IOUT, D7, D6, D5, D4, D3, D2, D1, D0);
+module rs_idac8_coded(VDD, VSS, IOUT, D7, D6, D5, D4, D3, D2, D1, D0);
     inout VDD, VSS, IOUT;
     input D7, D6, D5, D4, D3, D2, D1, D0;
     electrical VDD, VSS, IOUT, D7, D6, D5, D4, D3, D2, D1, D0;

@@ -11,9 +11,9 @@ This release holds the rs_idac8 block as one layout with its four central cells,
 source in Magic Tcl and judged by `signoff`, the dc, lin, expiry and settling benches that judge the
 block after extraction, the code table that drives it, the grouping engine with its calibration, the
 unit's sizing, and the block's xschem symbol, LEF abstract and Verilog-A model. It also holds
-rs_sclpf at schematic level, a switched-capacitor low-pass whose corner a redundant bank of MIM
-units sets, with the fit of the kit's MIM mismatch, the filter's calibration per sample and its
-sign-off over the corners.
+rs_sclpf, a switched-capacitor low-pass whose corner a redundant bank of MIM units sets, with its
+own non-overlap clock generator, its layout drawn in Magic Tcl, the fit of the kit's MIM mismatch,
+the filter's calibration per sample and its sign-off over the corners after extraction.
 
 | cell | what it is |
 |---|---|
@@ -32,7 +32,8 @@ You build every netlist and layout with
 The netlists go to build/netlist/, the layouts to build/gds/, the LEF abstract to build/lef/ and
 the code table's d_cosim library to build/rtl/. Every size comes from rsdac/rs_idac8_params.tcl,
 which both the netlist writer and the Magic generators read. The filter's cells (rs_cap_unit,
-rs_trim_switch, rs_phase_switch and rs_sclpf) come from rsdac/rs_sclpf_params.tcl. `rsdac help`
+rs_trim_switch, rs_phase_switch, rs_sclpf_clock and rs_sclpf) come from rsdac/rs_sclpf_params.tcl,
+and their layouts from the layout/sclpf_*.tcl generators. `rsdac help`
 lists every subcommand of the tool with its options and their defaults, and `rsdac SUBCOMMAND
 -help` gives one.
 
@@ -40,14 +41,23 @@ You run the tests with
 
     make test
 
-This writes the netlists and runs the tcltest files in tests/ with `tclsh tests/all.tcl`, among
-them the code table's Icarus tests, the guard-ring and antenna checks on layouts that the tests
-draw themselves, a KLayout probe of the block's pins and via cuts, the check of the xschem
-symbol's pins and the Verilog-A model writer's tests, and then the numpy check in tests/check
-with pytest. The first run builds a Python environment in build/venv with the
+This writes the netlists and runs the tcltest files in tests/ and the modules of the numpy check
+in tests/check with `tclsh tests/all.tcl`. The tcltest files hold among others the code table's
+Icarus tests, the guard-ring and antenna checks on layouts that the tests draw themselves, a
+KLayout probe of the block's pins and via cuts, the check of the xschem symbol's pins and the
+Verilog-A model writer's tests. The first run builds a Python environment in build/venv with the
 packages pinned in tests/check/requirements.txt, which needs python3 with its venv module and
 access to PyPI. If you already have a Python with those packages, `make test
 PYTHON=path/to/python` uses it and builds nothing.
+
+Each file runs in a process of its own, as many at once as `nproc` gives, so `taskset -c 0,1
+make test` runs two at a time. The files that took longest in the last run start first. The
+runner prints each file's verdict as the file ends, then every file's output in name order, and
+the run fails when a file has a failed test, exits with an error or stops before its summary.
+Before the files start, the runner draws rs_idac8 once into build/tests/layout/rs_idac8.gds, and
+the pin and guard-ring tests read that drawing. The block is drawn again, by the runner or by a
+test file that you run on its own, when the drawing is missing or older than any file in layout/,
+rsdac/ or the kit's Magic folder, or than tests/common.tcl.
 
 ## Studies
 
@@ -61,8 +71,8 @@ PYTHON=path/to/python` uses it and builds nothing.
 | `make bench-search` | times the exact search against a numpy search | doc/engine-study.md |
 | `make check-calibration` | calibrates the committed samples and judges their DNL | doc/engine.md |
 | `make placement-map` | draws the placement map of the core with gnuplot | doc/array.md |
-| `make check-ring` | checks that the guard ring of the drawn block is closed and tied to VSS | doc/array.md |
-| `make check-antenna` | runs Magic's antenna check on the drawn block and names each violation's net | doc/array.md |
+| `make check-ring` | checks that the guard rings of rs_idac8 and rs_sclpf are closed and tied to VSS | doc/array.md, doc/sclpf.md |
+| `make check-antenna` | runs Magic's antenna check on rs_idac8 and rs_sclpf and names each violation's net | doc/array.md, doc/sclpf.md |
 | `make mc200` | runs the lin and dc benches on 200 samples at tt and 27 C with `signoff sim`, then `make mc200-summary` | doc/mc200/summary.md |
 | `make mc200-summary` | summarises the runs in build/mc200 with `rsdac mc-summary` and draws their plots into doc/mc200 | doc/mc200/summary.md |
 
@@ -97,26 +107,32 @@ failure is on the pending list.
 
 .ci/run prints the wall time of each of its steps, and each run folder of the sign-off keeps its
 own times. The table gives the core-minutes of each step of the clean-clone CI run of commit
-e08b90d on this machine's eight cores, with an empty HOME, and the time that the same
-core-minutes take on two cores. A bench's core-minutes are the sum of its runs' times from deck
-to post script while the runs share the cores.
+9a223e5 on this machine's eight cores, with an empty HOME. A bench's core-minutes are the sum of
+its runs' times from deck to post script while the runs share the cores.
 
 | step | runs | core-minutes | wall time on eight cores |
 |---|---|---|---|
-| make test: tcltest and pytest | | 3.6 | 217 s |
-| make all, check-antenna, xschem and veriloga | | 0.8 | 46 s |
-| lock, LEF, DRC, LVS and extraction in signoff | | under 0.5 | 13 s |
-| cells and start-up benches | 12 | 1.1 | 736 s for the five benches together |
-| dc bench | 240 | 13.0 | |
-| lin bench | 240 | 54.4 | |
-| expiry bench | 120 | 24.1 | |
-| settling bench | 12 | 4.0 | |
-| rs_idac8 faults, 9 entries | 40 | 3.8 | 62 s |
-| rs_sclpf trim bench | 240 | 9.6 | 74 s |
-| whole run | | about 115 | 1,124 s |
+| make test, one tcltest process and pytest | | 4.9 | 291 s |
+| make all, check-antenna, xschem and veriloga | | 0.8 | 48 s |
+| lock, LEF, DRC, LVS and extraction in signoff | | 0.3 | 18 s |
+| cells and start-up benches | 12 | 1.4 | 1,000 s for the six benches together |
+| dc bench | 240 | 15.6 | |
+| lin bench | 240 | 73.0 | |
+| expiry bench | 120 | 36.0 | |
+| settling bench | 12 | 5.6 | |
+| rs_idac8 faults, 9 entries | 36 | 4.8 | 68 s |
+| rs_sclpf trim bench, on the schematic in this run | 240 | 10.9 | 84 s |
+| whole run | | 151.5 by `time`, user and system | 1,492 s |
 
-The rs_idac8 sign-off took 798 s of the whole run. On two cores the same core-minutes take about
-57 minutes, and the steps that run on one core add about 2 minutes to that.
+The rs_idac8 sign-off took 1,068 s of the whole run. On two cores the benches' 147 core-minutes
+take about 74 minutes, and make test and the build, which run on one core, add about 6 minutes.
+CI therefore does not fit the hour on two cores, and signoff/pending lists project:ci_two_cores
+until it does.
+
+Since this run the filter is signed off on its extracted layout, where its trim bench took about
+55 core-minutes in `signoff run signoff/rs_sclpf.toml -j 2`, the lin hold fell from 6 us to 4 us,
+the expiry sweep steps the temperature inside each state, and make test runs its files side by
+side. The lin and expiry guides give the new runs in dc runs of the same core.
 
 ## Tools
 

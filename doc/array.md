@@ -207,7 +207,8 @@ hand ratio, the same line with a diode passes, a 34.55 um line (400.9) fails and
 passes, and a missing or garbled GDS fails. It also feeds the report reader a report that did not
 finish, a ratio that is no number and a violation cut short. The antenna_diode_missing fault
 leaves out all 13 diodes of SEL[0] in a copy. The check then reports SEL[0] at 1,464.4 on met2 and
-3,596.9 on met3 and prints "antenna violation: 2 on 1 nets", and LVS of the copy fails as well.
+3,596.9 on met3 and prints "antenna violation: 2 on 1 nets". The entry antenna_diode_missing_lvs
+holds the same copy to LVS, which fails because the schematic keeps the diodes.
 
 ## Area
 
@@ -244,7 +245,8 @@ antenna diodes as before them.
 SEL[0] couples most to IOUT because track 0 lies nearest each unit's IOUT met2. A SEL edge of
 1.2 V through 25 fF moves 30 fC into IOUT, a glitch that the output's load takes. A SEL edge
 also kicks VBN and VBC through a few fF, against their gate loads of several hundred fF. Neither
-matters at dc, and the lin bench, not built yet, must let both settle before it samples a code.
+matters at dc, and the lin bench holds each code long enough for both to settle before it
+samples it (lin guide).
 The neighbouring tracks load the SEL drivers and do not reach the analog nets.
 
 ## Guard-ring check
@@ -298,10 +300,9 @@ the out_to_cascode_gate fault still fails LVS.
 |---|---|
 | drawing rs_idac8 in Magic, with Magic's own full DRC | 2.6 s |
 | drc of the five cells inside `signoff run` | 7 s |
-| lvs of the five cells | 6 s |
-| pex of the five cells | 6 s |
-| the whole `signoff run` | 39 s |
-| the whole .ci/run on a clean clone with an empty HOME, building build/venv | 133 s |
+| lvs of the five cells | 5 s |
+| pex of the five cells | 5 s |
 
-The first five rows come from runs on the commit that added this guide, and the last from
-.ci/run on a clean clone of it.
+The first row comes from a run on the commit that added this guide. The others come from the
+clean-clone CI run of commit 9a223e5 with an empty HOME. The whole sign-off with its benches
+and the CI run as a whole are in the README's CI budget.

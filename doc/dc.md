@@ -65,16 +65,22 @@ was 0.44 uA and 0.36 uA rms, because its extraction numbers the devices differen
 ## Crossings
 
 The dc bench ran once at every process at both 1.14 V and 1.26 V, at -40 C and 85 C, on the 40
-samples (`signoff sim signoff/rs_idac8.toml dc --at temp=-40,85 --at vdd=1.14,1.26`, 480 runs),
-and the start-up bench at the same 12 points without mismatch. Every row held.
+samples, and the start-up bench at the same 12 points without mismatch. The runs were
+`signoff sim signoff/rs_idac8.toml dc --at temp=-40,85 --at vdd=1.14,1.26` (480 runs) and
+`signoff sim signoff/rs_idac8.toml startup --at temp=-40,85 --at vdd=1.14,1.26`, on a clean clone
+of commit 9a223e5, the block with its antenna diodes. Every row held.
 
 | row | result over the crossings |
 |---|---|
-| fs_current | 24.56 uA (ss, -40 C, 1.14 V) to 27.45 uA (tt, 85 C, 1.26 V) |
-| supply_current | 29.10 uA at worst (tt, 85 C, 1.26 V) |
-| compliance | 0.30 % at worst (ff, 85 C, 1.26 V) |
+| fs_current | 24.23 uA (ss, -40 C, 1.14 V, sample 5) to 27.66 uA (tt, 85 C, 1.26 V, sample 13) |
+| supply_current | 29.32 uA at worst (tt, 85 C, 1.26 V) |
+| compliance | 0.31 % at worst (ff, 85 C, 1.26 V) |
 | startup_time | 13.0 us at worst (ss, -40 C, 1.14 V) |
 | startup_end | 2.78 % at worst (ss, -40 C, 1.14 V) |
+
+At ff, 85 C and 1.14 V, the point where the fast corner meets the low supply, full scale runs
+from 25.49 uA to 27.64 uA, compliance reaches 0.25 %, and the block starts in 8.8 us and settles
+2.22 % from IREF / 10.
 
 ## Cross-checks
 

@@ -19,7 +19,7 @@ search at each resolution.
 | figure | meaning |
 |---|---|
 | \|DNL\| | the largest calibrated \|DNL\| at Nk = N0 over the central 95 % of codes (codes 6 to 249 at 8 bits), with the end-point LSB of that range |
-| H(Nk, delta) | the normalised H = -log2 sqrt(12 M / delta^3) over the central fraction delta, as in doc/engine.md |
+| H(Nk, delta) | the normalised H = -log2 sqrt(12 M / delta^3) over the central fraction delta, as in the grouping engine guide |
 | worst, 99th and 90th percentile | the nearest rank over the samples of a point: the 99th percentile of 1,000 samples is the 990th smallest |
 | failing | the fraction of samples whose \|DNL\| lies above 0.5 LSB; a sample at exactly 0.5 LSB passes |
 | row chance | (1 - failing)^40, the chance that all 40 samples of a sign-off row pass, taking the failing fraction as the chance that one sample fails |
@@ -157,7 +157,7 @@ The table gives the corners around the target, from the same run.
 
 Size the unit for sigma_m of 16 % to 20 % at 27 C, and calibrate its 8-bit table with the
 least-DNL criterion. The tail points below, 10,000 samples each, show no failing sample with
-that criterion from 14 % to 20 % and one at 13 %. The unit is sized for 16 % (doc/sizing.md).
+that criterion from 14 % to 20 % and one at 13 %. The unit is sized for 16 % (unit sizing guide).
 
 | corner of the 16 % unit | sigma_m | nearest tail point | failing with dnl | row chance with dnl, at its 95 % lower bound |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ sets the recommendation above.
 
 The tail points draw 10,000 samples at each of 13 %, 14 %, 16 %, 18 % and 20 % at 27 C with seed
 13, in ten slices of 1,000, and calibrate every sample under both criteria, nearest and dnl with
-four candidates (doc/engine.md). You run them with
+four candidates (grouping engine guide). You run them with
 
     make study-tail
 
@@ -337,6 +337,10 @@ target, 8 minutes in all).
 | exact branch and bound, Tcl | 65,536 | 473.8 s | 1,895 s, scaled by four | about 27,000 times slower |
 | sorted subset sums, Tcl | 262,144 | 4.95 s | 4.95 s | 70 times slower |
 | sorted subset sums, numpy | 262,144 | 0.070 s | 0.070 s | 1 |
+
+The sorted subset sums' row was recorded before `subset_sums` grew its list in place, which made
+that step about 20 times faster in the expiry post script, so a fresh `make bench-search` gives
+a shorter time for it. The recorded file was not run again.
 
 Both searches picked assemblies of equal error on all 65,536 targets, and the very same
 assemblies on all of them. At 20 components the sorted subset sums in Tcl are about 380 times

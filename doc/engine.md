@@ -155,7 +155,7 @@ their nearest assembly. The stamp records the criterion and, for dnl, the candid
 
 The block calibrates its 8-bit table with dnl and its 10-bit stretch table with nearest. The
 specification judges the largest calibrated \|DNL\| of every sample, which is what dnl minimises,
-and the tail study (doc/engine-study.md) finds that it cuts the floor of three or four failing
+and the tail study (engine study guide) finds that it cuts the floor of three or four failing
 samples in 10,000 that nearest leaves from 13 % to 16 % to none from 14 % up and one at 13 %, at
 a cost of under 0.001 bit of mean H(8) and a larger INL, which the specification does not bound. H(10) comes from the nearest 10-bit table, which
 minimises M at every code and so serves H best. `make check-calibration` judges each committed
@@ -260,3 +260,45 @@ that command and keep its three header lines.
 The extra tally row of place.tcl 92 is never read by the placement, which passes only rows of the
 core to the tally, so the block's placement is the same on that mutant. Only the tally itself
 shows the change.
+
+A third draw of 30 single-operator mutants over rsdac's 20 source files (seed 20261231) left 14
+that passed the whole suite and one under which the suite ran past 25 minutes. Their lines are
+those of commit 9a223e5. Each was then applied to a copy of the tree and run against the test file
+named below, which fails on it and passes on the product. Two cannot change a result, for the
+reason given. None of the rows was a fault in the product.
+
+| file and line at 9a223e5 | change | what became of it |
+|---|---|---|
+| size.tcl 162 | the line fit's `$count < 3` became `<= 3` | caught by regress-three, a hand fit of three points |
+| size.tcl 171 | the intercept's error took `$mean_x ** 3` | caught by regress-three |
+| size.tcl 375 | the edge's error took `$intercept_error ** 3` | caught by mim-fit-7, a hand fit of three MIM sides |
+| settle.tcl 258 | the second `\|\|` of the tail's time check became `&&` | caught by settle-tail-4, a second time 1 us past the next step's edge |
+| veriloga.tcl 238 | the code inputs' threshold became a third of VDD | caught by veriloga-18, inputs at 0.55 V and 0.65 V |
+| mc200.tcl 89 | the figure bound lost its abs | caught by mc200-refuse-5b, a full scale of -1e301 |
+| search.tcl 408 | the least-DNL search's `$bits > 12` became `>=` | caught by criterion-9, a search at N0 = 12 |
+| lin.tcl 286 | the stamp check's bound lost its abs | caught by lin-stamp-negative, a recorded current below zero |
+| views.tcl 30 | a pin's place became `[llength $pins] - 1` | caught by symbol-9, the third pin without a name |
+| datasheet.tcl 503 | `&&` became `\|\|` in the SEL pin match | caught by datasheet-refuse-14, the pins SEL[15] and TRIM |
+| ring.tcl 351 | `$y1 < $centre_y` became `<=` | caught by ring-19, a ring whose bottom side starts at the devices' centre |
+| ring.tcl 281 | the corner of a way out took the lower of its two rows | equivalent, as explained below |
+| ring.tcl 398 | `$j < 0` became `<= 0` in the device corner test | equivalent, as explained below |
+| sclpf.tcl 512 | the read file's order check lost its abs | caught by trim-reads-below, an order of 0 on the second line |
+| place.tcl 370 | the ring's top row became `$rows - 1` | caught by place-ring and place-8 within two seconds |
+
+The guard-ring grid keeps one free column and one free row beyond the ring's bounding box on every
+side, and the flood from its corner reaches every cell of that margin. A way out leaves the box
+from a cell beside the margin, so one of that cell's four neighbours lies in the margin, and the
+search of those neighbours gives the middle of the opening first. The corner return on ring.tcl 281
+is therefore never reached. With that return replaced by an error, the judge ran on 20,000 random
+tap layouts, 4,460 of them open, and never reached it.
+
+Row 0 of that grid is the margin below the ring. A device corner in row 0 lies in a cell that the
+flood reached, so the flood test finds it outside, at the same place, whether or not the row test
+does.
+
+On the place.tcl 370 mutant the ring's top row lands on the core's top row, so 26 ring cells take
+slots that core cells hold. The placement tests run before the ring tests and show it at once. The
+suite then stalls in ring.test magic-6, which draws the block and runs the guard-ring check under
+Magic. Its judge of the ring's shape takes half a second on the flattened mutant block, so the
+stall lies in the step that names the ring's net through Magic's connectivity, which did not end
+within 150 s.

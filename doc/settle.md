@@ -52,8 +52,9 @@ outside the band and the next one, so a step that leaves the band again later co
 entry.
 
 signoff prints the eight times as stretch rows (settle_0_255_half and so on) at tt, ss and ff, at
--40 C and 85 C, on the first two mismatch samples. Each row's bound is the 6 us for which the lin
-bench holds a code before it samples it, so the sign-off headlines the worst run of each row.
+-40 C and 85 C, on the first two mismatch samples. Each row's bound is the 4 us for which the lin
+bench holds a code before it samples it, so the sign-off headlines the worst run of each row. The
+lin guide's section Timing and sampling explains how that hold follows from the times below.
 
 ## Results
 
@@ -135,6 +136,12 @@ The same check on sample 1 at the other corners:
 
 At ss and -40 C the conductance on VBC falls to 3.03 uS and the time constant nearly doubles,
 which is why the full-scale rise settles slowest there.
+
+The check fails when the tail lies more than 25 % above or below C / g, and its message gives
+both time constants. Because the estimate holds each gate with its source and drain still, every
+recorded tail lies above it, from 3 % at ss and -40 C to 16 % at ff and -40 C. The bound leaves
+room for the corners and samples that the table does not cover, while an estimate that is wrong
+by a factor of 2 either way fails.
 
 ## Time step and hold
 

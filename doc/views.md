@@ -2,14 +2,15 @@
 
 rs_idac8 comes with four views for the chip around it. The xschem symbol places the block in a
 schematic, the LEF abstract lets a router wire it into a chip, the Verilog-A model stands in for
-it when you simulate a system, and the datasheet gives its pins, conditions and measured figures.
-Each view is built from the same sources as the block and checked against it.
+it and its code table when you simulate a system, and the datasheet gives its pins, conditions
+and measured figures. Each view is built from the same sources as the block and checked against
+it.
 
 | view | file | made by | checked by |
 |---|---|---|---|
 | symbol and testbench | xschem/rs_idac8.sym, xschem/rs_idac8_tb.sch | written in xschem's format | `make xschem`, and the symbol test in `make test` |
 | LEF abstract | lef/rs_idac8.lef | `make lef`, Magic's `lef write` | signoff's lef and rebuilt checks |
-| Verilog-A model | models/rs_idac8.va | `rsdac veriloga` from one lin run | `make veriloga`, and benches/veriloga_check.tcl against the run |
+| Verilog-A model | models/rs_idac8_coded.va | `rsdac veriloga` from one lin run | `make veriloga`, and benches/veriloga_check.tcl against the run |
 | datasheet | doc/datasheet.md | `rsdac datasheet` from a sign-off run and `make mc200` | the datasheet tests in `make test` |
 
 ## The xschem symbol
@@ -144,11 +145,12 @@ Both checks run in CI with the rest of the sign-off. drc and lvs passed on the s
 
 ### What it models
 
-models/rs_idac8.va is the block with its calibrated code table, for one mismatch sample. An 8-bit
-code on D7 to D0 sets the current that IOUT sinks to VSS. The model holds the sample's 256 levels
-at 0.6 V, each predicted from the components that its lin run measured and the table that the run
-calibrated, and it scales every level by full scale's output characteristic, so that the output
-conductance grows with the code.
+models/rs_idac8_coded.va holds the module rs_idac8_coded. It models the block together with its
+calibrated code table, for one mismatch sample, so it has 8 code inputs in place of the block's
+pins. An 8-bit code on D7 to D0 sets the current that IOUT sinks to VSS. The model holds the
+sample's 256 levels at 0.6 V, each predicted from the components that its lin run measured and the
+table that the run calibrated, and it scales every level by full scale's output characteristic, so
+that the output conductance grows with the code.
 
 | port | direction | function |
 |---|---|---|
@@ -156,6 +158,12 @@ conductance grows with the code.
 | VSS | ground | the return of the sink |
 | IOUT | output | sinks the level of the code |
 | D7 to D0 | input | the code, D7 most significant; each draws no current |
+
+The block's cell rs_idac8 has 19 pins, VDD, VSS, IREF, IOUT and SEL[14] to SEL[0], and the model
+has 11. A netlister must not bind the model to the block's cell, because it would put IREF on the
+model's IOUT and the SEL lines on its code inputs. You place the model only where a schematic or
+deck drives the 8-bit code. benches/veriloga_check.tcl refuses a model whose module has any other
+name than rs_idac8_coded.
 
 OpenVAF reads no array parameters, so the array is 256 parameters, level_0 to level_255, in
 amperes, and a case statement picks one. The output characteristic is 49 parameters, shape_0 to
@@ -173,16 +181,16 @@ You compile the model and check it with
 
     make veriloga
 
-OpenVAF writes build/models/rs_idac8.osdi, and benches/veriloga_check.tcl runs it in ngspice at all
-256 codes at 0.6 V, where each code must give its level, and at code 255 with every input 10 mV
-above and below half of VDD. In your own deck you load the library before the circuit and place
-the model as an N device.
+OpenVAF writes build/models/rs_idac8_coded.osdi, and benches/veriloga_check.tcl runs it in ngspice
+at all 256 codes at 0.6 V, where each code must give its level, and at code 255 with every input
+10 mV above and below half of VDD. In your own deck you load the library before the circuit and
+place the model as an N device.
 
     .control
-    pre_osdi build/models/rs_idac8.osdi
+    pre_osdi build/models/rs_idac8_coded.osdi
     .endc
     Ndac vdd vss iout d7 d6 d5 d4 d3 d2 d1 d0 dac
-    .model dac rs_idac8
+    .model dac rs_idac8_coded
 
 ### Writing a model of another sample
 
@@ -195,12 +203,14 @@ run's folder.
 It refuses a run whose component file is missing, garbled or differs from the run's states, whose
 table does not match its stamp, or whose table holds other than 256 codes, before it starts
 ngspice. It then sweeps full scale's output in the run's folder, with the run's own sample,
-temperature and start-up file, and writes models/rs_idac8.va. -sweep takes a sweep written
+temperature and start-up file, and writes models/rs_idac8_coded.va. -sweep takes a sweep written
 before, and -out another model file. The sweep takes about 3 s.
 
 tests/veriloga.test holds those refusals, checks that a level is state 0 and its assembly's
 components, that a table whose code 100 takes code 101's assembly raises level_100 alone, by
-2.00 LSB over level_99, and that the written model compiles and gives its levels and shape.
+2.00 LSB over level_99, and that the written model compiles and gives its levels and shape. It
+also checks that the written and the committed model declare rs_idac8_coded, and that a model
+named rs_idac8 is refused.
 
 ### Comparison with the transistor level
 
@@ -208,7 +218,8 @@ benches/veriloga_check.tcl with -run compares the model with operating points of
 extracted block at the same sample, with the SEL lines of each code's assembly held high. You run
 it after `make veriloga` with
 
-    tclsh benches/veriloga_check.tcl -model models/rs_idac8.va -osdi build/models/rs_idac8.osdi \
+    tclsh benches/veriloga_check.tcl -model models/rs_idac8_coded.va \
+        -osdi build/models/rs_idac8_coded.osdi \
         -run build/signoff/rs_idac8.sim.lin/spec/lin/tt_temp_27.0_sample_1
 
 It refuses a run whose table is not the one that the model names. Every point must agree within
@@ -284,7 +295,9 @@ limit, negative where the limit is missed. A printed row without a bound, such a
 its maximum from the values, because the report headlines its first run. The recalibration
 interval is the largest change of temperature on the expiry sweep's grid below the first at which
 any sample passes 0.5 LSB. Rows whose names begin with settle_ fill the settling section, and
-without them the section says that settling is not measured yet.
+without them the section says that the run has no settling rows. A run folder given by an absolute
+path is printed from its build/ part on, so the datasheet names no folder of the machine that
+made it.
 
 The datasheet refuses a run whose files do not hold together. It fails on a missing file,
 section or row, on a number or limit that does not read, on a headline figure that is neither end
