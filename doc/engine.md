@@ -147,6 +147,8 @@ stale or made from another sample's currents.
 |---|---|---|
 | nearest | each code's nearest reference, as the paper does; the default | any resolution |
 | dnl | among `-candidates` assemblies of each code (4 unless given), half the nearest at or below the target and half above, the sequence whose largest \|DNL\| over the central 95 % of codes is least | the N0-bit table only |
+| drift | the dnl choice over each code's nearest candidates at every 12.5 C point of `-window`, with the components predicted at each point from the sizing fit's sigma_m, the sequence whose largest predicted \|DNL\| over the window is least | the N0-bit table only |
+| band | the same choice over a 50 C band, with each component fitted by a quadratic through three measured temperatures | the N0-bit table only |
 
 The dnl criterion runs a dynamic programme over the central codes for every pair of end
 candidates, since the ends fix the end-point LSB. Ties go to the sequence with the smaller sum of
