@@ -127,7 +127,11 @@ You calibrate the block from its measured component currents with
 
     rsdac calibrate -components currents.txt -resolution 8 -out build/table8
 
-This writes three files.
+The datasheet's calibrated figures take each component current exactly as the simulator gives
+it. An error in a measured component moves every code whose assembly holds it, and no measurement
+accuracy is specified for which the calibrated |DNL| row holds.
+
+The command writes three files.
 
 | file | contents |
 |---|---|

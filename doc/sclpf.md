@@ -9,9 +9,12 @@ each clock moves VOUT by a = C1 / (C1 + C2) of the way to VIN. The corner is
 The trim code chooses which of the bank's 11 components form C1, so the bank works as a
 capacitive DAC for the corner. No opamp is needed, and every device of the block is a kit device.
 A calibration of each part measures the components and gives each of 256 codes the assembly whose
-corner lies nearest a target, so the bank trims the corner in 8-bit steps. The block makes its
-two non-overlapping phases from one clock, CLK. This release adds the filter's layout, and
-signoff/rs_sclpf.toml signs it off over the specification's corners on the extracted netlist.
+corner lies nearest a target, so the bank trims the corner over 256 codes. The steps are uneven.
+On the schematic the largest step lies near the low end of the range and reaches about four ideal
+8-bit steps, and on the extracted block at ff_caplow it reaches more than twelve (Sign-off
+results). The block makes its two non-overlapping phases from one clock, CLK. This release adds
+the filter's layout, and signoff/rs_sclpf.toml signs it off over the specification's corners on
+the extracted netlist.
 
 ## Circuit
 
